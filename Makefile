@@ -4,12 +4,15 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN := fp_pad fp_refpad fp_clamps fp_term fp_bank fp_core
+GDS := $(DRAWN:%=build/gds/%.gds)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl test signoff clean
+.PHONY: all setup rtl layout test signoff crossings clean
 
-all: rtl
+all: rtl layout
 
 setup: $(VENV)/.done
 
@@ -24,11 +27,29 @@ build/fp_loader.vvp: rtl/fp_loader.sv benches/fp_loader_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s fp_loader_cosim -o $@ $^
 
-test: setup rtl
+# Layout: the drawing script prints the well sizes and the reference pad's net count, then our own rule measurement
+layout: build/gds/rules.txt
+
+build/gds/draw_core.log: layout/draw_core.py
+	mkdir -p build/gds
+	klayout -zz -r layout/draw_core.py -rd out=build/gds > $@.tmp
+	mv $@.tmp $@
+	cat $@
+
+build/gds/rules.txt: build/gds/draw_core.log layout/measure_rules.py $(VENV)/.done
+	$(VENV)/bin/python layout/measure_rules.py $(GDS) > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+	cat $@
+
+test: setup rtl layout
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@status=0; for config in $(RUN_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
+crossings: setup rtl layout
+	benches/crossings.sh
 
 clean:
 	rm -rf build

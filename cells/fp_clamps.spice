@@ -2,10 +2,10 @@
 
 .subckt fp_clamps pad vdd vss
 
-* Four 4 um fingers around two shared drains, each drain 3.5 um long from contact
-* to gate as an ESD ballast, so 1.75 um2 per um of width. Width is held to 16 um
-* because the drain junctions of both clamps come to about 58 fF at the pad.
-XMn pad vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=28p pd=30u as=4.24p ps=26.12u
-XMp pad vdd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=28p pd=30u as=4.24p ps=26.12u
+* Four 4 um fingers each, drains on the two inner strips (0.38 um between gates)
+* No drain ballast: the kit's models have no snapback, so a ballast would add about 45 fF
+* per clamp at the pad for a robustness we could not show. 16 um stays a secondary-size clamp.
+XMn pad vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p pd=17.52u as=4.24p ps=26.12u
+XMp pad vdd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p pd=17.52u as=4.24p ps=26.12u
 
 .ends fp_clamps
