@@ -86,6 +86,13 @@ destroy all
 
 * Figures
 let spread_pct = (vecmax(cbank) - vecmin(cbank))/vecmin(cbank)*100
+
+* The bank alone reads flat by construction (linear MIM, bottom plates held by the on switches),
+* so the whole pad node at code 111 is printed too.
+let node111 = ccore[35,39]
+let node_spread_pct = (vecmax(node111) - vecmin(node111))/vecmin(node111)*100
+let node111_min_ff = vecmin(node111)
+let node111_max_ff = vecmax(node111)
 let min_step_ff = 1e6
 let icode = 0
 while icode < 7
@@ -99,6 +106,6 @@ while icode < 7
   end
   let icode = icode + 1
 end
-print spread_pct min_step_ff c000_ff c111_ff
+print spread_pct node_spread_pct node111_min_ff node111_max_ff min_step_ff c000_ff c111_ff
 .endc
 .end

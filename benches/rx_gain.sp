@@ -1,6 +1,8 @@
-fp_rx gain, input capacitance, power and swing into its next stage
+fp_rx gain, input capacitance, power, headroom and swing into its next stage
 
 .option method=gear reltol=1e-4
+.csparam vterm_dc={vterm}
+.csparam ibias_dc={ibias}
 
 * Receiver under test
 Vdd vdd 0 {vdd}
@@ -36,20 +38,61 @@ Xwireny outny 0 cparasitic c=10f
 
 .control
 
-* Balanced operating point
-op
-let out_cm_v = (v(outp) + v(outn))/2
-let offset_mv = 1000*(v(outp) - v(outn))
-print out_cm_v offset_mv
+* Devices judged for headroom
+* The tail is the sum of its units, against the width ratio of tail to reference.
+set pair = ( xm1 xm2 )
+set tail = ( xmt1 xmt2 xmt3 xmt4 xmt5 )
+let mirror_ratio = 5
 
-* Low level and saturation with inp at vterm + 0.1 V
-alter vinp dc = 0.1
-op
-let out_low_v = v(outn)
-let pair_margin_mv = 1000*(@n.xrx.xm1.nsg13_lv_nmos[vds] - @n.xrx.xm1.nsg13_lv_nmos[vdss])
-let tail_margin_mv = 1000*(@n.xrx.xmt1.nsg13_lv_nmos[vds] - @n.xrx.xmt1.nsg13_lv_nmos[vdss])
-print out_low_v pair_margin_mv tail_margin_mv
+* Results made before the first analysis, so every later plot sees them
+let out_cm_v = 0
+let offset_mv = 0
+let out_low_v = 0
+let out_swing_mv = 0
+let sat_margin_mv = 1e6
+let next_sat_margin_mv = 1e6
+let tail_error_pct = 0
+let next_tail_error_pct = 0
+
+* Balance, then the pad 0.1 V above and below vterm
+foreach step 0 0.1 -0.1
+  alter vinp dc = $step
+  op
+
+  * A failed operating point leaves the last one in place
+  if abs(v(inp) - vterm_dc - $step) > 1e-6
+    echo ERROR: no operating point with the pad at vterm + $step V
+  end
+
+  if $step = 0
+    let out_cm_v = (v(outp) + v(outn))/2
+    let offset_mv = 1000*(v(outp) - v(outn))
+  else
+    foreach dev $pair $tail
+      let sat_margin_mv = min(sat_margin_mv, 1000*(@n.xrx.{$dev}.nsg13_lv_nmos[vds] - @n.xrx.{$dev}.nsg13_lv_nmos[vdss]))
+    end
+  end
+  if $step = 0.1
+    let out_low_v = v(outn)
+    let out_swing_mv = 1000*(v(outp) - v(outn))
+  end
+
+  foreach dev $pair $tail
+    let next_sat_margin_mv = min(next_sat_margin_mv, 1000*(@n.xnext.{$dev}.nsg13_lv_nmos[vds] - @n.xnext.{$dev}.nsg13_lv_nmos[vdss]))
+  end
+
+  let tail_a = 0
+  let next_tail_a = 0
+  foreach dev $tail
+    let tail_a = tail_a + @n.xrx.{$dev}.nsg13_lv_nmos[ids]
+    let next_tail_a = next_tail_a + @n.xnext.{$dev}.nsg13_lv_nmos[ids]
+  end
+  let tail_error_pct = max(tail_error_pct, 100*abs(tail_a/(mirror_ratio*ibias_dc) - 1))
+  let next_tail_error_pct = max(next_tail_error_pct, 100*abs(next_tail_a/(mirror_ratio*ibias_dc) - 1))
+end
 alter vinp dc = 0
+print out_cm_v offset_mv out_low_v out_swing_mv
+print sat_margin_mv next_sat_margin_mv tail_error_pct next_tail_error_pct
 
 * Small-signal gain and input capacitance
 ac dec 20 1e6 10e9

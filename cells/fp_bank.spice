@@ -2,20 +2,18 @@
 
 * Unit: MIM with its bottom-plate switch
 .subckt fp_bank_unit pad enable vdd vss
-* 12 um square, 218 fF typical and 196 fF at cap bcs
+* 12 um square, 218 fF typical and 196 fF at cap bcs, so seven reach C(111) at the fast corner
 XC pad bottom cap_cmim w=12u l=12u
 
-* Switch, 53 ohm at ss and -40 C, so 13 ps against the 240 fF unit at cap wcs
+* Switch, two 7 um fingers sharing one drain, so the bottom plate sees a single 0.38 um drain strip.
+* 14 um holds R_on x C_unit to about 12 ps at the slow corner (15 ps with the wiring's resistance)
+* against 25 ps. Its off-state load of 8.4 fF is most of what a unit adds to the pad at code 000.
 XMs bottom enable vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.66p pd=14.76u as=4.76p ps=29.36u
 
-* Off-state pull-up
-* About 140 kohm, far above the 12 kohm of the bottom plate at 1.25 GHz, so an
-* off unit still reads as the MIM in series with the small bottom-plate load.
-XMpu bottom enable vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.051p pd=0.98u as=0.051p ps=0.98u
-
-* Metal5 bottom plate, 13.2 um square over field
-* 174.2 um2 x 7.1 aF/um2 plus 52.8 um of edge x 27.5 aF/um.
-XCbottom bottom vss cparasitic c=2.7f
+* Off-state pull-up, narrow and long
+* About 125 kohm at the slow corner, some fifteen times the 8 kohm reactance of the loaded bottom
+* plate at 1.25 GHz, so an off unit still reads as the MIM in series with that small load.
+XMpu bottom enable vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u
 .ends fp_bank_unit
 
 .subckt fp_bank pad code0 code1 code2 vdd vss
@@ -37,13 +35,13 @@ XMp2a code2_b code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.34p
 XMn2b enable2 code2_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u
 XMp2b enable2 code2_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u
 
-* Units
-xunit0 pad enable0 vdd vss fp_bank_unit
-xunit1a pad enable1 vdd vss fp_bank_unit
-xunit1b pad enable1 vdd vss fp_bank_unit
+* Units, in row order
 xunit2a pad enable2 vdd vss fp_bank_unit
+xunit1a pad enable1 vdd vss fp_bank_unit
 xunit2b pad enable2 vdd vss fp_bank_unit
+xunit0 pad enable0 vdd vss fp_bank_unit
 xunit2c pad enable2 vdd vss fp_bank_unit
+xunit1b pad enable1 vdd vss fp_bank_unit
 xunit2d pad enable2 vdd vss fp_bank_unit
 
 .ends fp_bank

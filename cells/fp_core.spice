@@ -1,17 +1,58 @@
-* fp_core: pad, clamps, termination and bank on the pad node
-.include fp_padwell.spice
+* fp_core: pad, clamps, termination and bank on the pad node, every device flat as drawn
+* The N-well under the pad is a port, because its junction to the substrate is added in fp_corewell.
 
-.subckt fp_core pad vterm code0 code1 code2 vdd vss
-xpadwell pad vdd vss fp_padwell
-xclamps pad vdd vss fp_clamps
-xterm pad vterm vss fp_term
-xbank pad code0 code1 code2 vdd vss fp_bank
+.subckt fp_core pad vterm code0 code1 code2 vdd vss nwell
 
-* Pad-node wiring, until the core is drawn (30 fF)
-* TopMetal2 strap from the pad to clamps and bank, 10 x 150 um:
-* 1500 um2 x 3.2 aF/um2 plus 320 um of edge x 31.2 aF/um (14.8 fF).
-* TopMetal1 bus along the bank row, 6 x 105 um:
-* 630 um2 x 5.6 aF/um2 plus 222 um of edge x 37.4 aF/um (11.9 fF).
-* Via stacks down to the clamp drains and the termination, about 3 fF.
-XCwire pad vss cparasitic c=30f
+* Pad
+XDplate plate nwell dpantenna w=64.2u l=64.2u
+XRplate plate vss vss rhigh w=0.5u l=50u
+XRwell nwell vdd vss rhigh w=0.5u l=50u
+
+* Clamps
+XMclampn pad vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p pd=17.52u as=4.24p ps=26.12u
+XMclampp pad vdd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p pd=17.52u as=4.24p ps=26.12u
+
+* Termination
+XRterm1 pad vterm vss rppd w=4u l=2.815u
+XRterm2 pad vterm vss rppd w=4u l=2.815u
+XRterm3 pad vterm vss rppd w=4u l=2.815u
+XRterm4 pad vterm vss rppd w=4u l=2.815u
+
+* Bank code buffers
+XMn0a code0_b code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u
+XMp0a code0_b code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XMn0b enable0 code0_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XMp0b enable0 code0_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u
+XMn1a code1_b code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u
+XMp1a code1_b code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XMn1b enable1 code1_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XMp1b enable1 code1_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u
+XMn2a code2_b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u
+XMp2a code2_b code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XMn2b enable2 code2_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XMp2b enable2 code2_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u
+
+* Bank units in row order 2-1-2-0-2-1-2: MIM, bottom-plate switch, off-state pull-up
+XC1 pad bottom1 cap_cmim w=12u l=12u
+XMs1 bottom1 enable2 vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.66p pd=14.76u as=4.76p ps=29.36u
+XMpu1 bottom1 enable2 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u
+XC2 pad bottom2 cap_cmim w=12u l=12u
+XMs2 bottom2 enable1 vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.66p pd=14.76u as=4.76p ps=29.36u
+XMpu2 bottom2 enable1 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u
+XC3 pad bottom3 cap_cmim w=12u l=12u
+XMs3 bottom3 enable2 vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.66p pd=14.76u as=4.76p ps=29.36u
+XMpu3 bottom3 enable2 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u
+XC4 pad bottom4 cap_cmim w=12u l=12u
+XMs4 bottom4 enable0 vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.66p pd=14.76u as=4.76p ps=29.36u
+XMpu4 bottom4 enable0 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u
+XC5 pad bottom5 cap_cmim w=12u l=12u
+XMs5 bottom5 enable2 vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.66p pd=14.76u as=4.76p ps=29.36u
+XMpu5 bottom5 enable2 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u
+XC6 pad bottom6 cap_cmim w=12u l=12u
+XMs6 bottom6 enable1 vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.66p pd=14.76u as=4.76p ps=29.36u
+XMpu6 bottom6 enable1 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u
+XC7 pad bottom7 cap_cmim w=12u l=12u
+XMs7 bottom7 enable2 vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.66p pd=14.76u as=4.76p ps=29.36u
+XMpu7 bottom7 enable2 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u
+
 .ends fp_core

@@ -1,8 +1,9 @@
 * fp_padwell: fp_pad with its N-well to substrate junction
 
 .subckt fp_padwell pad vdd vss
-xpad pad nwell vdd vss fp_pad
+xpad pad nwell vdd vss plate fp_pad
 
-* N-well 66.2 um square, drawn area and perimeter
-XDwell nwell vss ddnwpsub ab={66.2u*66.2u} pb={4*66.2u}
+* Magic extracts no junction between the N-well and the substrate, so it is added here.
+* Area and perimeter are those of the drawn well in layout/draw_core.py.
+XDwell nwell vss ddnwpsub ab=5223.41p pb=303.08u
 .ends fp_padwell
