@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are schematic figures from `signoff sim` of the bench named, at the typical corner unless a corner is given.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from `signoff sim` of the bench named, at the typical corner unless a corner is given. Figures of a drawn cell say so, and all others come from the schematic.
 
 ## Receiver gain at the planned bias
 The first receiver used the planned 1.6 mA tail and 250 ohm loads and gave a gain of only 1.29 at 1.25 GHz (typical, `rx_gain`). At 50 uA/um and minimum length the kit's PSP model gives a gm/Id near 7, and the input capacitance limit holds the pair near 16 um. We now run the pair at 0.5 mA (a 1:5 mirror from ibias) with 1.2 kohm loads, which gives 2.37 at typical and 2.18 at fast for 0.71 mW.
@@ -34,3 +34,30 @@ ngspice quietly sets trtol to 1 when XSPICE devices are present, so the calibrat
 
 ## Comparison in a control-block let
 A `>` inside a `let` of the link deck's control block was read as an output redirect ("ambiguous output redirect"). The deck uses `gt` instead.
+
+## Drawn pad read twice its budget
+Drawn as planned (0.5 um rings on Metal1 to Metal5, a Metal5 cross, a solid P+ plate), the extracted pad read 121.9 fF against 205.2 fF for the drawn reference pad, a ratio of 0.594 (`pad_cap`, extracted, tt). Magic's edge capacitance makes each narrow ring costly, and most of that fringe lands on the substrate beyond the well. P+ only under the rings gave 120.9 fF, the plan's pattern without Metal1 gave 102.7 fF, and 2 um bars on Metal1 to Metal4 with the Metal5 ring gave 71.8 fF. The pad now has twenty stacked 2 um bars, five on each side of a 56 um square, and a well 4 um past the plates. It reads 57.5 fF, a ratio of 0.280. With the plate and the well at AC ground it reads 63.2 fF, so the series junctions save 5.7 fF and the patterning does the rest.
+
+## Ring-shaped P+ plate sized by its bounding box
+A P+ plate drawn as a ring matched the solid plate of the schematic in LVS, because Magic sized the diode by its bounding box. The plate is drawn as separate rectangles or as one solid rectangle, never as a ring.
+
+## TopVia2 beside the opening
+A 64.2 um TopMetal1 plate leaves 2.1 um beside the 60 um opening, too little for a 0.9 um TopVia2 with 1.4 um of enclosure (Pad.gR), and TopVia2 may not sit under the opening (Pad.kR). The TopVia2 array sits on an 8 um lead to the right of the pad. With the pad marker over the opening only, the plates' overhang counted as a metal exit shorter than the recommended 7 um (Pad.fR), so the marker covers the whole plate, as in the kit's bondpad PCell.
+
+## Pad.d1R blind behind the P+ plate
+An N+ tie 8.5 um from the opening, with the P+ plate between them, passed the kit's DRC, because the plate's own edge stands between the two shapes for Pad.d1R. `layout/draw_core.py` measures the distance from the opening to every other Activ itself, for fp_pad, fp_refpad and fp_core, and stops below 11.2 um.
+
+## Exit status of the layout script
+`raise SystemExit("text")` inside `klayout -zz -r` exits with status 0 and prints nothing, so a failed PCell or check would have passed `make layout`. The script prints the reason to stderr and raises SystemExit(1).
+
+## Clamp drains
+The clamps' comment claimed 3.5 um ESD ballast drains while ad and pd fitted about 1.6 um. With 3.5 um they would read 103 fF at tt and c000 at slow would rise to about 301 fF. The kit's models have no snapback, so a ballast buys nothing we could show. The clamps are now drawn with the PCell's own 0.38 um inner drains, and the netlist carries the drawn ad, as, pd and ps.
+
+## Clamp wells
+The PMOS clamp's well and its N-well tie were drawn apart, which failed NW.b1 and LU.a and left the PMOS body unmatched in LVS. One NWell rectangle now covers both.
+
+## Bank off-state capacitance
+The first bank layout put 116 fF on the pad at code 000 (bank alone, extracted, slow), because of a full-length via column on a widened switch drain and the enables and vdd rail under the bottom plates. The drain's via stack now sits on the lower half of the drain only, and the enables run on Metal3 above the plates, which brought the bank to 107 fF (extracted).
+
+## Bank supply resistance
+An RC extraction of the first bank doubled its resistance at code 111 (7.0 to 13.7 ohm, 23 ps against a unit at slow), because one 0.8 um Metal1 vss rail carried all seven switches to one end. A Metal1 to Metal4 strap below the plates and 8-via drain stacks bring it to 9.1 ohm and 15.3 ps. The sign-off extracts capacitance only, so these figures come from a trial extraction of fp_bank alone with parasitics = "rc".
