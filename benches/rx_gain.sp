@@ -39,7 +39,8 @@ Xwireny outny 0 cparasitic c=10f
 .control
 
 * Devices judged for headroom
-* The tail is the sum of its units, against the width ratio of tail to reference.
+* The tail current is the sum of its units. fp_rx mirrors 50 tail fingers from the 10 fingers
+* that carry ibias (reference and bleed), so the ratio is 5.
 set pair = ( xm1 xm2 )
 set tail = ( xmt1 xmt2 xmt3 xmt4 xmt5 )
 let mirror_ratio = 5
@@ -49,10 +50,12 @@ let out_cm_v = 0
 let offset_mv = 0
 let out_low_v = 0
 let out_swing_mv = 0
+let ibias_v = 0
 let sat_margin_mv = 1e6
 let next_sat_margin_mv = 1e6
 let tail_error_pct = 0
 let next_tail_error_pct = 0
+let points = 0
 
 * Balance, then the pad 0.1 V above and below vterm
 foreach step 0 0.1 -0.1
@@ -60,13 +63,15 @@ foreach step 0 0.1 -0.1
   op
 
   * A failed operating point leaves the last one in place
-  if abs(v(inp) - vterm_dc - $step) > 1e-6
+  if abs(v(srcp) - vterm_dc - $step) > 1e-9
     echo ERROR: no operating point with the pad at vterm + $step V
   end
 
+  let points = points + 1
   if $step = 0
     let out_cm_v = (v(outp) + v(outn))/2
     let offset_mv = 1000*(v(outp) - v(outn))
+    let ibias_v = v(ibias)
   else
     foreach dev $pair $tail
       let sat_margin_mv = min(sat_margin_mv, 1000*(@n.xrx.{$dev}.nsg13_lv_nmos[vds] - @n.xrx.{$dev}.nsg13_lv_nmos[vdss]))
@@ -91,7 +96,10 @@ foreach step 0 0.1 -0.1
   let next_tail_error_pct = max(next_tail_error_pct, 100*abs(next_tail_a/(mirror_ratio*ibias_dc) - 1))
 end
 alter vinp dc = 0
-print out_cm_v offset_mv out_low_v out_swing_mv
+if points < 3
+  echo ERROR: only $&points of 3 operating points were judged
+end
+print out_cm_v offset_mv out_low_v out_swing_mv ibias_v
 print sat_margin_mv next_sat_margin_mv tail_error_pct next_tail_error_pct
 
 * Small-signal gain and input capacitance

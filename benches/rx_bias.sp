@@ -1,0 +1,40 @@
+fp_rx tail bias: start-up from a zero supply, then the step response of its loop to a 5 % ibias step
+
+.option method=gear reltol=1e-4
+.param tramp=20n
+.param tstep=600n
+.param cpin=2p
+.csparam tstep={tstep}
+.csparam ibias_dc={ibias}
+
+* Supply, bias and inputs ramp up together
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+Ibias 0 ibias pwl(0 0 {tramp} {ibias} {tstep} {ibias} {tstep + 50p} {1.05*ibias})
+Vcm cm 0 pwl(0 0 {tramp} {vterm})
+Rsp cm inp 25
+Rsn cm inn 25
+Xrx inp inn outp outn ibias vdd 0 fp_rx
+
+* The bias line from a shared generator, 2 pF, is the hardest load for the loop
+Xpin ibias 0 cparasitic c={cpin}
+
+* Next stage
+Vddn vddn 0 pwl(0 0 {tramp} {vdd})
+Ibiasn 0 ibiasn pwl(0 0 {tramp} {ibias})
+Xnext outp outn nextp nextn ibiasn vddn 0 fp_rx
+
+.control
+save @n.xrx.xmt1.nsg13_lv_nmos[ids] @n.xrx.xmt2.nsg13_lv_nmos[ids] @n.xrx.xmt3.nsg13_lv_nmos[ids]
++ @n.xrx.xmt4.nsg13_lv_nmos[ids] @n.xrx.xmt5.nsg13_lv_nmos[ids]
+tran 50p 900n 0 50p
+let tail_ua = 1e6*(@n.xrx.xmt1.nsg13_lv_nmos[ids] + @n.xrx.xmt2.nsg13_lv_nmos[ids] + @n.xrx.xmt3.nsg13_lv_nmos[ids] + @n.xrx.xmt4.nsg13_lv_nmos[ids] + @n.xrx.xmt5.nsg13_lv_nmos[ids])
+meas tran before find tail_ua at=590n
+meas tran after find tail_ua at=899n
+meas tran peak max tail_ua from=600n to=900n
+meas tran reached when tail_ua=0.99*before cross=1
+let settled_error_pct = 100*abs(before/(5e6*ibias_dc) - 1)
+let overshoot_pct = 100*(peak - after)/(after - before)
+let startup_ns = 1e9*reached
+print before after settled_error_pct overshoot_pct startup_ns
+.endc
+.end
