@@ -10,7 +10,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl layout test signoff crossings clean
+.PHONY: all setup rtl layout layout-picture test signoff crossings clean
 
 all: rtl layout
 
@@ -40,6 +40,10 @@ build/gds/rules.txt: build/gds/draw_core.log layout/measure_rules.py $(VENV)/.do
 	$(VENV)/bin/python layout/measure_rules.py $(GDS) > $@.tmp || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
 	cat $@
+
+# The committed picture of the routed core
+layout-picture: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/fp_core.gds -rd png=doc/fp_core_layout.png
 
 test: setup rtl layout
 	$(VENV)/bin/python -m pytest -q tests

@@ -4,7 +4,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 out=build/crossings
 jobs=${JOBS:-6}
-benches=(pad_cap clamp_leak bank_cv rx_gain trim_1mm trim_3mm return_loss link)
+benches=(pad_cap clamp_leak bank_cv rx_gain rx_bias trim_1mm trim_3mm return_loss link)
 
 # case name | configuration | signoff sim arguments | what it is
 cases=(
@@ -14,6 +14,7 @@ cases=(
   "ss_1v32_m40c|signoff/faintpad.toml|--corner slow --at vdd=1.32 --at vterm=1.12|ss, res and cap wcs, 1.32 V, -40 C"
   "ss_passives_bcs|signoff/crossings/process.toml|--corner ss_passives_bcs|ss MOS with res and cap bcs, 1.08 V, -40 C"
   "ff_passives_wcs|signoff/crossings/process.toml|--corner ff_passives_wcs|ff MOS with res and cap wcs, 1.32 V, 85 C"
+  "ff_res_wcs|signoff/crossings/process.toml|--corner ff_res_wcs|ff MOS with res wcs and cap bcs, 1.32 V, 85 C"
 )
 
 rm -rf "$out"

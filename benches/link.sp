@@ -98,6 +98,7 @@ vcode2 code2_drive 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 let target_mv = 200
 
 * Calibration of the pad amplitude

@@ -38,6 +38,9 @@ Xwiren loadn 0 cparasitic c=10f
 .control
 set wr_singlescale
 set wr_vecnames
+
+* wrdata prints time to numdgt digits, and steps near 1 ps need more than the default to stay distinct
+set numdgt=12
 let code = 0
 while code < 8
   alterparam code = $&code
