@@ -22,7 +22,11 @@ mkdir -p "$out"
 for entry in "${cases[@]}"; do
   IFS='|' read -r name config arguments about <<<"$entry"
   for bench in "${benches[@]}"; do
-    echo "$name $bench $config $arguments"
+    # pad_cap and clamp_leak have no vterm, and signoff refuses a parameter that a deck never uses
+    case $bench in
+      pad_cap|clamp_leak) echo "$name $bench $config ${arguments/--at vterm=?.??/}" ;;
+      *) echo "$name $bench $config $arguments" ;;
+    esac
   done
 done >"$out/jobs"
 

@@ -32,7 +32,8 @@ Xwirep loadp 0 cparasitic c=10f
 Xwiren loadn 0 cparasitic c=10f
 
 .include ../cells/faintpad.spice
-.option method=gear reltol=1e-4
+* Trapezoidal steps: gear stopped with 'timestep too small' at ff and -40 C, 1 mm, code 111
+.option reltol=1e-4
 
 * Every code: the step for the trim procedure, and the reflection coefficient for return loss
 .control
@@ -46,6 +47,9 @@ while code < 8
   alterparam code = $&code
   reset
   tran 1p 5.3n
+
+  * Steps far below 1 ps near the line's breakpoints print as equal times, so the step is resampled
+  linearize v(src) v(in) v(far)
   wrdata step_code{$&code}.txt v(src) v(in) v(far)
   ac lin 126 0 1.25g
   let gamma = mag(2*v(in)/v(src) - 1)

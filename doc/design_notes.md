@@ -61,3 +61,27 @@ The first bank layout put 116 fF on the pad at code 000 (bank alone, extracted, 
 
 ## Bank supply resistance
 An RC extraction of the first bank doubled its resistance at code 111 (7.0 to 13.7 ohm, 23 ps against a unit at slow), because one 0.8 um Metal1 vss rail carried all seven switches to one end. A Metal1 to Metal4 strap below the plates and 8-via drain stacks bring it to 9.1 ohm and 15.3 ps. The sign-off extracts capacitance only, so these figures come from a trial extraction of fp_bank alone with parasitics = "rc".
+
+## Receiver tail at the wrong current
+With the mirror's reference diode-connected at Vds = Vgs and the tail units at 0.18 to 0.26 V, the tail carried 19 % less than five times ibias at slow and 12.8 % more at fast (`rx_gain`, schematic). A copy of the input device at the pair's current density now sits above the reference, so the reference's drain follows the tail node over corners and over the pad swing. Stacking the copy on a plain diode worked at slow but not at fast, where the tail sits above the mirror's gate and the copy left saturation (7 to 10 % error). A resistor level shift that covered fast pushed the ibias pin to about 1.0 V at slow, against a 1.08 V supply. A PMOS level shift one Vsg above the reference's drain closes the mirror at every corner, and the tail error is now at most 3.2 % (fast).
+
+## Replica gate and bleed
+Biasing the copy's gate from a divider of vdd put it 20 mV off vterm and blind to the pad swing, which gave 5.5 to 7 % error. A second copy of the pair driven from the inputs followed the swing but cost 5.6 fF at the pad. Two 100 kohm rhigh resistors from the gates to the copy's gate cost 1.2 fF and 0.03 of gain. The bleed diode runs at another Vds than the reference, so a bleed of 20 % of ibias gave up to 5 % error, and 10 % gives 2.5 %.
+
+## Bias loop ringing
+The reference and its level shift close a loop through two nodes (ibias and the mirror's gate). With 0.1 to 2 pF on the ibias pin it overshot by 45 to 80 % on an ibias step. 1 pF of MIM between the two nodes brings the overshoot to 11.9 % at worst with 2 pF on the pin (`rx_bias`, slow), and an NMOS gate capacitor on the mirror's gate takes back the 0.65 fF of input capacitance that the MIM had added.
+
+## Next stage's tail at slow
+Once the tail carried its full 500 uA, the 1.2 kohm loads put the output common mode low enough that the next stage's tail left saturation at slow (-10 mV at ss, 1.08 V and 85 C). The loads are now 1.07 kohm and the tail devices 5 x 64 um, which leaves 15.3 mV there (`rx_gain`). The gain lost to the smaller loads could not be bought back: cross-coupled neutralisation moved capacitance to the outputs, a longer pair cost gain and input capacitance, and a PMOS current bleed into the loads cost about 10 % of gain. The typical gain is 2.23 against 2.2.
+
+## Vectors of the headroom bench
+A vector made in one operating-point plot of `rx_gain` was not seen in the next, so the headroom figures first came out unset. The results are created before the first analysis. The name `ibias` in the control block read the node's voltage, not the bias current, so the deck passes the current as `ibias_dc`. The check for a stale operating point first read 11 uV on `inp`, the averaging resistors' current through the 25 ohm source, so it now checks the source's node.
+
+## Time steps lost in wrdata
+At the fast corner `trim_1mm` stopped with "time does not rise" at code 111. wrdata prints to the default number of digits, so steps well under 1 ps near 3.6 ns printed as equal times. The reflection and link decks set numdgt to 12.
+
+## Planted fault that crashed
+The first receiver fault left out four of the five tail units. `rx_gain` probes each unit by name, so the run stopped with an unknown device, and a crash is no catch. The fault now draws each unit with two fingers instead of ten, which runs and fails `rx_gain` at every corner (0.78 at fast).
+
+## Reflection runs at ff and -40 C
+With gear integration, `trim_1mm` at ff, 1.32 V and -40 C stopped at code 111 with "timestep too small" (trouble at vdd's branch, 3.661 ns), and at several crossings the steps near the line's breakpoints fell far below 1 ps, so the written times no longer rose. The reflection decks now use trapezoidal integration, which ran every corner and crossing, and resample the step to the 1 ps print step before writing it. At tt, slow and fast the trimmed peaks moved by at most 0.001 points against gear.
