@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
-A second reading of the plan added R1 and R2. Each finding below names the test or run that covers it.
+A second reading of the plan added R1 and R2. The first cut was then read as at a design review, which
+added R3 to R8, and the plan for the drawn core was reviewed once more, which added P1 to P5.
+Each finding below names the test or run that covers it.
 Where the part it concerns is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -68,24 +70,79 @@ Where the part it concerns is not built yet, the row says so and the item stands
      - Magic gives no N-well to substrate junction, so an extracted pad reads far too low.
      - high
      - ``fp_pad`` exposes its N-well; ``fp_padwell`` adds ddnwpsub.
-     - ``pad_cap`` on the schematic. The test against the layout script's numbers is not yet built (no layout).
+     - ``pad_cap`` on the extracted pad; ``tests/test_padwell_size.py`` holds ``fp_padwell`` and ``fp_corewell`` to the well that ``make layout`` prints.
    * - DR12
      - The reference pad has no device, and signoff's LVS refuses it.
      - medium
      - Its LVS stays pending with a 'tool:' reason; the layout script checks that the stack is one net.
-     - Not yet covered (no layout).
+     - ``layout/draw_core.py`` stops unless ``fp_refpad`` is one net; ``core:lvs:fp_refpad`` stands pending.
    * - DR13
      - Recommended pad rules (Pad.jR, Pad.kR, Pad.d1R) fail a careless floorplan.
      - medium
      - Devices and MIMs kept 11.2 um from the opening; no TopVia2 under it.
-     - Not yet covered (no layout).
+     - DRC of every drawn cell in ``signoff/core.toml``; the layout script's own Pad.d1R distance (12.0 um in ``fp_core``).
    * - R1
      - The routed core is never extracted or checked in LVS, only its leaf cells. A top cell that swaps code[0] and code[2] passes every bench, and the routing of the pad node is in no netlist.
      - high
      - The routed top cell gets its own entry with a flat schematic, its own DRC and LVS, and its extracted netlist feeds the reflection, return-loss and range benches.
-     - Not yet covered (no layout); ``faintpad:core_top`` stands pending.
+     - LVS of ``fp_core`` in ``signoff/core.toml``, with the fault ``swapped_code_wires``; ``fp_core`` is listed with its layout in both configurations.
    * - R2
      - In sweep mode, "the code held during the last measurement" is undefined, since the loader has no input that marks a measurement.
      - medium
      - A commit in sweep mode stores the working code present just before that clock edge, whether or not it was measured. Strobes wrap from 111 to 000.
      - Not yet covered; sweep mode stands pending with this rule.
+   * - R3
+     - The clamps' comment claims 3.5 um ballast drains while ad and pd fit about 1.6 um. With 3.5 um the clamps read about 103 fF and c000 at slow rises to about 301 fF against 320 fF.
+     - medium
+     - No ballast, because the kit's models have no snapback: the clamps are drawn with the PCell's 0.38 um inner drains, and netlist, drawing and comment agree.
+     - Row ``bank_range_short`` on the extracted ``fp_core`` at every corner; LVS of ``fp_clamps``.
+   * - R4
+     - Slow: the mirror's reference at Vds = Vgs against tail units at 0.18 to 0.26 V gives 404 to 433 uA, not 500 uA; the next stage's tail keeps 18 mV at balance. ff MOS with res wcs, 1.32 V, 85 C: the pair leaves saturation with the pad high.
+     - medium
+     - The reference sits under a copy of the input device at the pair's current density, closed through a PMOS level shift, so its drain follows the tail node; 1.07 kohm loads and 5 x 64 um tail units keep the next stage's tail saturated. The bias loop is compensated by 1 pF.
+     - Rows ``rx_saturation``, ``rx_next_saturation``, ``rx_tail_accuracy`` at every corner, ``rx_next_saturation_low_supply`` and ``rx_saturation_high_supply`` at their crossings, ``rx_bias_startup``, ``rx_bias_settled`` and ``rx_bias_overshoot`` (``rx_bias``); the process crossings in ``doc/crossings.md``.
+   * - R5
+     - ff, 1.08 V, 85 C: the link reads 206.8 mV nominal and 183.4 mV in the worst of 8 mismatch samples, below CI's worst.
+     - medium
+     - Kept as project rows at the fast corner with vdd = 1.08 V and vterm = 0.88 V, nominal and with 8 samples.
+     - Rows ``main_function_low_supply`` and ``main_function_low_supply_mismatch`` in ``signoff/faintpad.toml``.
+   * - R6
+     - With plate and well at AC ground the schematic pad read 56.7 fF instead of 46.3 fF, so the documents credited the junctions with far more than their share.
+     - low
+     - ``pad_cap`` prints both figures on the same pad; four drawn patterns were tried (``doc/design_notes.md``).
+     - ``pad_cap`` on the extracted pad: 57.5 fF floating, 63.2 fF at AC ground (tt).
+   * - R7
+     - ``bank_flatness`` reads exactly 0 at every corner, because the MIM model is linear and on switches hold the bottom plates.
+     - low
+     - ``bank_cv`` also prints the spread of the whole pad node at code 111.
+     - ``bank_cv`` figure ``node_spread_pct`` on the extracted core.
+   * - R8
+     - The receiver's thin-oxide gate sits directly on the pad.
+     - medium
+     - A 50 ohm rppd and a 2 um grounded-gate NMOS in front of each gate of the pair, inside ``fp_rx``; no HBM or CDM figure is claimed, because the kit's models have no snapback.
+     - Reflection and link rows with the new input stage, every corner.
+   * - P1
+     - A circuit fault written into a drawn block's schematic changes no simulation, since the extraction is simulated.
+     - high
+     - Circuit faults go into ``fp_rx``, which stays a schematic.
+     - The faults check of ``signoff/faintpad.toml``.
+   * - P2
+     - The model's fault "one switch at a tenth of its width" stays inside every model row, because the model is characterised from the same netlist.
+     - high
+     - The model's fault is one termination bar left out.
+     - Not yet covered; ``fault_circuit_model`` stands pending with the model.
+   * - P3
+     - With the range rows judged on leaves only, a drawn routing of 50 fF could pass at 271 fF while the silicon has 321 fF.
+     - high
+     - The flat, drawn ``fp_core`` is listed with its layout in ``signoff/faintpad.toml`` too.
+     - Rows ``bank_range_short`` and ``bank_range_long`` on the extracted ``fp_core``.
+   * - P4
+     - The pad's N-well reaches only 3.1 um past the opening, so its N+ tie has nowhere legal to go under Pad.d1R.
+     - medium
+     - The tie sits on a tab of the well, 12.0 um from the opening; the script prints the well's area and perimeter.
+     - DRC of ``fp_pad`` and ``fp_core``; ``tests/test_padwell_size.py``.
+   * - P5
+     - ``signoff/core.toml`` does not list ``fp_rx``, so the reflection decks would stop on an unknown subcircuit.
+     - medium
+     - ``cells/faintpad.spice`` includes ``fp_rx.spice`` itself.
+     - The reflection rows of ``signoff/core.toml``.
