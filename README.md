@@ -4,47 +4,62 @@ faintpad is a single-ended 2.5 Gb/s receive pad macro for IHP SG13G2, made for a
 
 ```
  50 ohm source --- bond L, R --- pad --+-- fp_pad     patterned Metal1-5 over P+ in N-well
-                                       +-- fp_clamps  grounded-gate NMOS, gate-tied PMOS
+                                       +-- fp_clamps  grounded-gate NMOS, gate-tied PMOS, 16 um each
                                        +-- fp_term    rppd 50 ohm to vterm
                                        +-- fp_bank    7 unit MIMs with bottom-plate switches <-- code[2:0] <-- fp_loader
-                                       +-- fp_rx      NMOS pair, rppd loads, tail mirror --> outp, outn
+                                       +-- fp_rx      50 ohm and ggNMOS per gate, NMOS pair, rppd loads, tail --> outp, outn
 ```
 
-The bond wire (1 nH per mm, Q of 20) looks like a short 50 ohm line once the pad carries a shunt capacitance of L/Z0^2, about 0.4 pF per mm. The bank spans the bonds of 0.8 to 3.6 nH, so the pad itself must stay small. We pattern the lower metals of the pad over a P+ plate in an N-well, each biased through rhigh, so the metal-to-plate capacitance, the P+/N-well junction and the N-well/substrate junction add in series ("Design on the Low-Capacitance Bond Pad for High-Frequency I/O Circuits in CMOS Technology", Section II). In `pad_cap` at tt (schematic, the run below) the pad reads 46.3 fF against 154.5 fF for a solid full-stack pad of the same opening.
+The bond wire (1 nH per mm, Q of 20) looks like a short 50 ohm line once the pad carries a shunt capacitance of L/Z0^2, about 0.4 pF per mm. The bank spans the bonds of 0.8 to 3.6 nH, so the pad itself must stay small. We pattern the lower metals of the pad over a P+ plate in an N-well, each biased through rhigh, so the metal-to-plate capacitance, the P+/N-well junction and the N-well/substrate junction add in series ("Design on the Low-Capacitance Bond Pad for High-Frequency I/O Circuits in CMOS Technology", Section II). Drawn and extracted, the pad reads 57.5 fF at 0.6 V against 205.2 fF for a solid full-stack pad of the same opening (`pad_cap`, tt, the run below). With the plate and the well held at AC ground the same pad reads 63.2 fF, so the series junctions save 5.7 fF, and patterning the lower metals into sparse bar stacks does the rest.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. None comes from a drawn or extracted layout yet, and none from the model. They were made by `signoff run signoff/faintpad.toml` inside `.ci/run` on 2026-12-25, over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), with 8 fixed-seed mismatch samples of the link at tt.
+The figures below were made by `signoff run` on both configurations inside `.ci/run` on 2026-12-25, over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), with 8 fixed-seed mismatch samples of the link. The pad, clamps, termination, bank and the routed core are simulated from their extracted layout (capacitance only), and the receiver fp_rx from its schematic, so "extracted core" below means the extracted fp_core with the schematic receiver. signoff labels a row with any schematic block "on the schematic".
 
-| row | limit | worst | corner |
-|---|---|---|---|
-| reflected step after trim, 1 mm bond | at most 15 % | 5.01 % | fast |
-| reflected step after trim, 3 mm bond | at most 15 % (stretch 10 %) | 8.09 % | fast |
-| return loss to 1.25 GHz, 3 mm bond, trimmed code | at least 10 dB | 16.8 dB | fast |
-| pad over reference pad at 0.6 V | at most 0.5 | 0.300 | tt |
-| bank spread at code 111, 0 to 1.2 V | at most 10 % | 0 % | every corner |
-| smallest capacitance step between codes | at least 1 fF | 184 fF | fast |
-| pad-node capacitance at code 000 | at most 320 fF | 253 fF | slow |
-| pad-node capacitance at code 111 | at least 1440 fF | 1519 fF | fast |
-| worst bit of the 2.5 Gb/s link, typical | at least 150 mV | 234 mV | tt |
-| worst bit of the link, every corner | at least 150 mV | 216 mV | fast |
-| worst bit of the link, mismatch | at least 150 mV | 208 mV | tt, sample 5 |
-| receiver and bias power | at most 3 mW | 0.71 mW | tt |
-| clamp leakage at 85 C and 1.32 V (stretch) | at most 1 uA | 0.055 uA | fast |
-| receiver gain at 1.25 GHz, typical | at least 2.2 | 2.37 | tt |
-| receiver gain at 1.25 GHz, every corner | at least 1.6 | 2.18 | fast |
+| row | limit | worst | corner | netlist |
+|---|---|---|---|---|
+| reflected step after trim, 1 mm bond | at most 15 % | 5.02 % | fast | extracted core |
+| reflected step after trim, 3 mm bond | at most 15 % (stretch 10 %) | 8.10 % | fast | extracted core |
+| return loss to 1.25 GHz, 3 mm bond, trimmed code | at least 10 dB | 16.8 dB | fast | extracted core |
+| pad over reference pad at 0.6 V | at most 0.5 | 0.280 | tt | extracted pads |
+| bank spread at code 111, 0 to 1.2 V | at most 10 % | 0 % | every corner | extracted bank |
+| smallest capacitance step between codes | at least 1 fF | 181 fF | fast | extracted core |
+| pad-node capacitance at code 000 | at most 320 fF | 231 fF | slow | extracted core |
+| pad-node capacitance at code 111 | at least 1440 fF | 1503 fF | fast | extracted core |
+| worst bit of the 2.5 Gb/s link, typical | at least 150 mV | 217 mV | tt | extracted core |
+| worst bit of the link, every corner | at least 150 mV | 189 mV | fast | extracted core |
+| worst bit of the link, mismatch | at least 150 mV | 211 mV | tt, sample 7 | extracted core |
+| worst bit of the link, ff at 1.08 V and 85 C | at least 150 mV | 190 mV | fast | extracted core |
+| the same over 8 mismatch samples | at least 150 mV | 184 mV | fast, sample 7 | extracted core |
+| receiver and bias power | at most 3 mW | 0.73 mW | tt | extracted core |
+| clamp leakage at 85 C and 1.32 V (stretch) | at most 1 uA | 0.055 uA | fast | extracted clamps |
+| receiver gain at 1.25 GHz, typical | at least 2.2 | 2.23 | tt | schematic |
+| receiver gain at 1.25 GHz, every corner | at least 1.6 | 1.93 | fast | schematic |
+| receiver pair and tail saturation margin | at least 0 mV | 57 mV | slow | schematic |
+| next stage's pair and tail saturation margin | at least 0 mV | 15.5 mV | slow | schematic |
+| the same at 1.08 V and 85 C | at least 0 mV | 15.3 mV | slow | schematic |
+| receiver margin at 1.32 V and -40 C | at least 0 mV | 199 mV | fast | schematic |
+| tail current against five times ibias | at most 5 % | 3.2 % | fast | schematic |
+| receiver input capacitance | at most 30 fF | 28.5 fF | tt | schematic |
+| bias start-up, 2 pF on the ibias line | at most 200 ns | 107 ns | fast | schematic |
+| settled tail after start-up | at most 5 % | 2.8 % | fast | schematic |
+| overshoot on a 5 % ibias step | at most 20 % | 11.9 % | slow | schematic |
 
-The model rows, the loader's bench, reset test and flow, the drawn core and the planted faults are not built yet. They stand in `signoff/pending`, which CI prints. The whole `.ci/run` of that day took 113 s of wall time on 8 cores, as it printed at its end.
+The model rows, the loader's sweep mode, bench, reset test and flow, two planted faults and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints, together with the reference pad's LVS, which signoff refuses for a cell with no device. Rows that the specification does not name (the link at ff and 1.08 V, and every receiver row) are the project's own. Each configuration also plants one fault, and both were caught: code0 and code2 swapped in the core's wiring (LVS of fp_core) and the tail mirror at 1:1 (`rx_gain`). That `.ci/run`, in a fresh clone with an empty HOME, took 220 s of wall time on 8 cores, as it printed at its end.
+
+## Corner crossings
+
+`make crossings` (outside CI) runs each block's shortest bench once at ss, 1.08 V, 85 C; ff, 1.08 V, 85 C; ff, 1.32 V, -40 C; ss, 1.32 V, -40 C; ss MOS with res and cap bcs; ff MOS with res and cap wcs; and ff MOS with res wcs at 1.32 V and 85 C, all on the extracted core. `doc/crossings.md` holds signoff's own table for each case. Every row met at every listed crossing. Two things stand out there. The 2.2 gain row, which holds at tt alone, reads 1.95 at ff and 1.08 V and 2.16 at ff MOS with wcs passives, while the every-corner row (1.6) holds. The next stage's headroom row, which carries its own 1.08 V and 85 C, reads -2.0 mV when taken to ff MOS with res and cap wcs, a combination beyond the listed crossings, and it stands listed in `signoff/pending`. The link's low-supply case at ff is a row of its own in CI.
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN says that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and the ivlng bridge, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, make and Python 3 with venv.
+The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN says that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and the ivlng bridge, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, make and Python 3 with venv, and KLayout for the layout.
 
 Set up and run everything (build, tests, sign-off of every configuration in `signoff/`):
 
     bash .ci/run
 
-Run the tests alone:
+Run the tests alone (they need the layout, which `make layout` draws into build/gds):
 
     make test
 
@@ -79,20 +94,35 @@ At production test the tester steps through all eight codes and keeps the one wi
 
 ## Receiver
 
-The receiver runs its pair at 0.5 mA (a 1:5 mirror from ibias) with 1.2 kohm rppd loads, not the 1.6 mA and 250 ohm first planned. At that bias the kit's models give a gm/Id near 7, and the 16 um pair that the pad's capacitance budget allows reached a gain of only 1.3. The output common mode is about 0.91 V at tt, and the next stage keeps its tail in saturation at the slow corner. No block has feedback or self-bias, so no stability or start-up row applies.
+fp_rx runs its 16 um NMOS pair at 0.5 mA with 1.07 kohm rppd loads. Each gate sits behind a 50 ohm rppd and a 2 um grounded-gate NMOS to vss, a secondary stage against the thin-oxide gate. The clamps at the pad are a 16 um grounded-gate NMOS and a 16 um gate-tied PMOS with the PCell's own 0.38 um drains and no ballast. No HBM or CDM figure is claimed, because the kit's models have no snapback.
+
+The tail is five 64 um units mirrored 50 fingers to 10 from ibias. ibias flows through a copy of the input device at the pair's current density before it reaches the reference, so the reference's drain sits at the tail's own voltage over corners and over the pad swing, and a PMOS level shift closes the mirror one Vsg above that drain. The copy's gate takes the input common mode through two 100 kohm rhigh resistors. The tail then stays within 3.2 % of five times ibias at every corner (`rx_gain`). The level shift closes a loop through the ibias pin and the mirror's gate, compensated by 1 pF of MIM between them. `rx_bias` starts the receiver from a zero supply and steps ibias by 5 % with 2 pF on the ibias line, and rows hold the start-up time, the settled current and the overshoot. The ibias pin sits 0.78 to 0.99 V above ground, so the bias source needs about 0.28 V of headroom to vdd at the slow corner.
+
+The output common mode is 0.92 V at tt. The loads are the largest that keep the next stage's tail saturated at slow, which leaves 15 mV of margin there and a typical gain of 2.23 against 2.2.
+
+## Bank
+
+The bank has seven 12 um cap_cmim units, each with its own 14 um bottom-plate switch and a 0.15/2 um PMOS pull-up, in one row ordered by bit as 2-1-2-0-2-1-2. The `bank_flatness` row reads exactly 0 % because the kit's MIM model has no voltage coefficient and the on switches hold the bottom plates, so `bank_cv` also prints the spread of the whole pad node at code 111 over 0 to 1.2 V (`node_spread_pct`, under 1 %).
 
 ## Layout
 
-The core is not drawn yet. Until it is, every pad-node wire is a cparasitic estimate written beside it in the netlist.
+![fp_core](doc/fp_core_layout.png)
+
+`layout/draw_core.py` draws fp_pad, fp_refpad, fp_clamps, fp_term, fp_bank and the routed fp_core with klayout.db and the kit's PCells, and `make layout` writes them to build/gds. In fp_core the bank lies below the pad with its middle unit under it, joined to the pad's TopMetal1 plate by a short strap. Clamps and termination sit to the right, reached by a via stack from the pad's lead. The supplies run on Metal2 beside both ends of the bank, and the code inputs enter on Metal3 at the left edge. The picture is made by `make layout-picture` (`layout/plot_layout.py`).
+
+Every drawn cell is clean in the kit's DRC with the recommended pad rules and matches its schematic in LVS, and fp_core is checked against a flat schematic of all its 42 devices (`signoff/core.toml`). fp_refpad has no device, so the script checks that its stack is one net. The kit's Pad.d1R check does not see an Activ that the P+ plate hides from the opening, so the script measures the distance itself (12.0 um in fp_pad and fp_core). Magic extracts no junction between the pad's N-well and the substrate, so the script prints the drawn well (5223.41 um2 and 303.08 um), which fp_padwell and fp_corewell carry as ddnwpsub and `tests/test_padwell_size.py` holds.
+
+Our own rule measurement, `layout/measure_rules.py`, runs in `make layout` on every drawn cell. In fp_core every N+ area outside a well lies within 7.1 um of a substrate tie (LU.b, 20 um). Beside wide lines the least space is 0.61 um on Metal1 (0.22 um), 1.0 um on Metal2 and 0.8 um on Metal5 (0.24 um, and 0.6 um for lines over 10 um), and Metal3, Metal4 and TopMetal2 have no wide line with a neighbour within reach.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block; fp_padwell, fp_core and faintpad are the levels above the listed cells |
-| benches/ | ngspice decks of each row, and the loader's d_cosim wrapper |
+| cells/ | one hand-written SPICE subcircuit per block; fp_core is the flat schematic of the drawn core, and fp_padwell, fp_corewell and faintpad are the unlisted levels above |
+| layout/ | the drawing script, our own rule measurement and the picture script |
+| benches/ | ngspice decks of each row, the loader's d_cosim wrapper and the crossing script |
 | rtl/ | fp_loader.sv |
 | measure/ | the reflection, trim and link measurements that the benches' post scripts run |
-| tests/ | tests of those measurements, with their own decks in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| tests/ | tests of those measurements and of the layout's own checks, with their decks in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | both configurations, the locked limits, the process crossings and the pending list |
+| doc/ | design review table, design notes, crossing record and the layout picture |
