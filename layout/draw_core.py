@@ -274,11 +274,13 @@ def draw_pad():
 
 
 def well_size(cell):
-    """Drawn N-well area and perimeter in um^2 and um, the numbers that fp_padwell carries."""
-    well = db.Region(cell.begin_shapes_rec(layout.layer(*NWELL))).merged()
-    area = well.area() * layout.dbu ** 2
-    perimeter = well.perimeter() * layout.dbu
-    return area, perimeter
+    """Area in um^2 and perimeter in um of the N-well under the opening, the numbers the well wrappers carry.
+
+    In fp_core the clamps and the bank have wells of their own, so only the one under the pad counts.
+    """
+    wells = db.Region(cell.begin_shapes_rec(layout.layer(*NWELL))).merged()
+    well = wells.interacting(db.Region(db.Box(-1, -1, 1, 1)))
+    return well.area() * layout.dbu ** 2, well.perimeter() * layout.dbu
 
 
 def tie_clearance(cell):
@@ -571,14 +573,6 @@ def draw_core(pad, clamps, term, bank):
     return cell
 
 
-def core_well(cell):
-    """Area and perimeter of the N-well under the opening, the pad's own well, as placed in the core."""
-    wells = db.Region(cell.begin_shapes_rec(layout.layer(*NWELL))).merged()
-    centre = db.Region(db.Box(-1, -1, 1, 1))
-    well = wells.interacting(centre)
-    return well.area() * layout.dbu ** 2, well.perimeter() * layout.dbu
-
-
 # klayout -r runs this file as a script, not as __main__
 term = draw_term()
 clamps = draw_clamps()
@@ -593,7 +587,7 @@ nets = stack_nets(refpad)
 print(f"fp_refpad stack_nets = {nets}")
 if nets != 1:
     fail("fp_refpad: the stack is not one net")
-area, perimeter = core_well(core)
+area, perimeter = well_size(core)
 print(f"fp_core nwell_area_um2 = {area:.2f} nwell_perimeter_um = {perimeter:.2f}")
 for drawn in (pad, refpad, core):
     clearance = tie_clearance(drawn)
