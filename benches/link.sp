@@ -71,16 +71,21 @@ vsdi sdi_drive 0 pwl(0 {vdd} {tclk - 100p} {vdd} {tclk + 100p} 0 {2*tclk - 100p}
 + {3*tclk - 100p} {vdd} {3*tclk + 100p} 0)
 vshift shift_drive 0 pwl(0 {vdd} {3*tclk - 100p} {vdd} {3*tclk + 100p} 0)
 vcommit commit_drive 0 pwl(0 0 {3*tclk - 100p} 0 {3*tclk + 100p} {vdd} {4*tclk - 100p} {vdd} {4*tclk + 100p} 0)
+vsweep sweep_drive 0 0
+vstrobe strobe_drive 0 0
 rclk clk_drive clk_pin 50
 rrst rst_drive rst_pin 50
 rsdi sdi_drive sdi_pin 50
 rshift shift_drive shift_pin 50
 rcommit commit_drive commit_pin 50
+rsweep sweep_drive sweep_pin 50
+rstrobe strobe_drive strobe_pin 50
 
 * Loader in Icarus
-atester [clk_pin rst_pin sdi_pin shift_pin commit_pin] [clk rst_n sdi shift commit] tester_input
+atester [clk_pin rst_pin sdi_pin shift_pin commit_pin sweep_pin strobe_pin] [clk rst_n sdi shift commit sweep strobe]
++ tester_input
 .model tester_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-aloader [clk rst_n sdi shift commit] [sdo code2_bit code1_bit code0_bit] fp_loader
+aloader [clk rst_n sdi shift commit sweep strobe] [sdo code2_bit code1_bit code0_bit] fp_loader
 .model fp_loader d_cosim simulation="ivlng" sim_args=["$ROOT/build/fp_loader.vvp"] delay=100p
 acode [code2_bit code1_bit code0_bit] [code2_drive code1_drive code0_drive] code_output
 .model code_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
