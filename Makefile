@@ -10,7 +10,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl layout layout-picture test signoff crossings clean
+.PHONY: all setup rtl layout layout-picture test signoff crossings plots clean
 
 all: rtl layout
 
@@ -54,6 +54,16 @@ signoff: setup rtl layout
 # Each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
 crossings: setup rtl layout
 	benches/crossings.sh
+
+# Datasheet plots from the benches at tt, one bench at a time
+PLOT_BENCHES := trim_1mm trim_3mm return_loss bank_cv link
+PLOT_SIM_FLAGS ?= --samples 0
+
+plots: setup rtl layout
+	@for bench in $(PLOT_BENCHES); do \
+		signoff sim signoff/faintpad.toml $$bench --corner tt --out build/plots/$$bench $(PLOT_SIM_FLAGS) || exit 1; \
+	done
+	$(VENV)/bin/python doc/plots.py --corner tt $(PLOT_BENCHES:%=build/plots/%)
 
 clean:
 	rm -rf build

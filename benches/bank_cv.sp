@@ -107,5 +107,18 @@ while icode < 7
   let icode = icode + 1
 end
 print spread_pct node_spread_pct node111_min_ff node111_max_ff min_step_ff c000_ff c111_ff
+
+* Table of the pad node for the datasheet
+* wrdata needs a plot with a real scale, and the const plot's scale is a flag, so the table gets its own.
+setplot new
+let point = vector(40)
+setscale point
+let code = floor(point/5)
+let vpad_v = 0.3*(point - 5*code)
+let ccore_ff = const.ccore
+set wr_singlescale
+set wr_vecnames
+set numdgt=8
+wrdata ccore.txt code vpad_v ccore_ff
 .endc
 .end

@@ -85,3 +85,12 @@ The first receiver fault left out four of the five tail units. `rx_gain` probes 
 
 ## Reflection runs at ff and -40 C
 With gear integration, `trim_1mm` at ff, 1.32 V and -40 C stopped at code 111 with "timestep too small" (trouble at vdd's branch, 3.661 ns), and at several crossings the steps near the line's breakpoints fell far below 1 ps, so the written times no longer rose. The reflection decks now use trapezoidal integration, which ran every corner and crossing, and resample the step to the 1 ps print step before writing it. At tt, slow and fast the trimmed peaks moved by at most 0.001 points against gear.
+
+## Loader reset at time zero
+A first Icarus check of the loader declared rst_n with an initial value of 0 and read code xxx after reset. An initialiser raises no negedge, so the asynchronous reset never ran. Benches of the loader start rst_n unknown or high and drive it low after time zero, as the reset test does from power-up.
+
+## Plots in the noise deck
+`rx_noise` first took its spot figures from the AC plot. A .noise run at a single frequency makes no integrated-noise plot, so `setplot previous` stepped past the spectrum. The spot run now has three points around 1.25 GHz. A `let const.name = ...` also left the vector out of the const plot, so the deck now switches to the const plot and reads each analysis's plot by name.
+
+## Shunt capacitance table
+wrdata refused wr_singlescale on the const plot ("Option 'singlescale' not possible"), because that plot's scale is only a flag. `bank_cv` writes its ccore table from a plot of its own, whose scale is the point index.
