@@ -31,7 +31,6 @@ xload outp outn loadp loadn ibias_load vdd_load 0 fp_rx
 Xwirep loadp 0 cparasitic c=10f
 Xwiren loadn 0 cparasitic c=10f
 
-.include ../cells/faintpad.spice
 * Trapezoidal steps: gear stopped with 'timestep too small' at ff and -40 C, 1 mm, code 111
 .option reltol=1e-4
 
