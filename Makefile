@@ -10,9 +10,9 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl layout layout-picture test signoff crossings plots clean
+.PHONY: all setup rtl model layout layout-picture test signoff crossings model-record plots clean
 
-all: rtl layout
+all: rtl layout model
 
 setup: $(VENV)/.done
 
@@ -26,6 +26,18 @@ rtl: build/fp_loader.vvp
 build/fp_loader.vvp: rtl/fp_loader.sv benches/fp_loader_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s fp_loader_cosim -o $@ $^
+
+# Real-number channel model, built for both simulators from the same sources
+MODEL_SOURCES := model/fp_model_text.sv model/fp_channel_model.sv model/fp_model_bench.sv
+
+model: build/model/fp_model_bench.vvp build/model/verilator/Vfp_model_bench
+
+build/model/fp_model_bench.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -s fp_model_bench -o $@ $(MODEL_SOURCES)
+
+build/model/verilator/Vfp_model_bench: $(MODEL_SOURCES)
+	verilator --binary --timing -Wall --build-jobs 2 --top-module fp_model_bench -Mdir build/model/verilator -o Vfp_model_bench $(MODEL_SOURCES)
 
 # Layout: the drawing script prints the well sizes and the reference pad's net count, then our own rule measurement
 layout: build/gds/rules.txt
@@ -45,15 +57,19 @@ build/gds/rules.txt: build/gds/draw_core.log layout/measure_rules.py $(VENV)/.do
 layout-picture: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/fp_core.gds -rd png=doc/fp_core_layout.png
 
-test: setup rtl layout
+test: setup rtl layout model
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup rtl layout
+signoff: setup rtl layout model
 	@status=0; for config in $(RUN_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
 crossings: setup rtl layout
 	benches/crossings.sh
+
+# The model bench at the CI corners and the crossings, and the trim over the whole bond range; writes doc/model_record.md
+model-record: setup rtl layout model
+	benches/model_record.sh
 
 # Datasheet plots from the benches at tt, one bench at a time
 PLOT_BENCHES := trim_1mm trim_3mm return_loss bank_cv link

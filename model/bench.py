@@ -1,0 +1,154 @@
+"""Model bench: characterises the core at one corner, compares the model with the transistors and proves the trim on it."""
+
+import argparse
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+from measure.reflect import choose, step_file
+from measure.waves import MeasureError
+from model.characterise import CODES, ROOT, SimulationError, characterise, deck_head, run_ngspice
+
+ICARUS = ROOT / "build" / "model" / "fp_model_bench.vvp"
+VERILATOR = ROOT / "build" / "model" / "verilator" / "Vfp_model_bench"
+
+# Bond: 1 nH per mm, and the series resistance of a Q of 20 at 1.25 GHz
+HENRY_PER_MM = 1e-9
+QUALITY = 20
+FREQUENCY = 1.25e9
+
+CHECKED_MM = (1, 2, 3)
+AGREE_MM = 3
+PROOF_MM = [round(1 + 0.1 * step, 1) for step in range(21)]
+PROOF_SCALES = (0.8, 1.0, 1.2)
+
+
+def bond(millimetres, scale=1.0):
+    inductance = millimetres * HENRY_PER_MM * scale
+    return inductance, 2 * math.pi * FREQUENCY * inductance / QUALITY
+
+
+def transistor_peaks(folder, header, netlist, millimetres, vterm):
+    """Peak and dynamic peak of every code through one bond length, from the same deck as the trim benches."""
+    deck = deck_head(f"model bench: reflected step through a {millimetres} mm bond at every code", header, netlist)
+    deck += f".param bond_mm={millimetres}\n.include {ROOT / 'benches' / 'reflect_sweep.inc'}\n.end\n"
+    run_ngspice(folder, deck)
+    return [step_file(folder / f"step_code{code}.txt", vterm) for code in range(CODES)]
+
+
+def write_cases(path, cases):
+    with open(path, "w") as handle:
+        for name, code, millimetres, scale in cases:
+            inductance, resistance = bond(millimetres, scale)
+            handle.write(f"{name} {code} {inductance:.9g} {resistance:.9g}\n")
+
+
+def run_model(simulator, params, cases_file, out, count):
+    """Runs the model harness in Icarus or Verilator over a cases file; each case leaves out/NAME.txt."""
+    out.mkdir(parents=True, exist_ok=True)
+    if simulator == "icarus":
+        command = ["vvp", "-n", str(ICARUS)]
+        binary = ICARUS
+    else:
+        command = [str(VERILATOR)]
+        binary = VERILATOR
+    if not binary.exists():
+        raise SimulationError(f"{binary} is missing; make model builds it")
+    command += [f"+params={params}", f"+cases={cases_file}", f"+out={out}"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (out / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or f"cases = {count}" not in done.stdout:
+        raise SimulationError(f"the model in {simulator} failed (status {done.returncode}); see {out / 'run.log'}")
+
+
+def model_peaks(out, names, vterm):
+    return {name: step_file(out / f"{name}.txt", vterm) for name in names}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    try:
+        folder = pathlib.Path(args.dir)
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, vterm = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTERM"])
+    except (KeyError, TypeError, ValueError) as missing:
+        print(f"error: the bench needs SIGNOFF_DIR, _HEADER, _NETLIST, _VDD and _VTERM ({missing})", file=sys.stderr)
+        return 1
+    try:
+        report(folder, header, netlist, vdd, vterm)
+    except (SimulationError, MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def report(folder, header, netlist, vdd, vterm):
+    # Parameters of this corner
+    r_term, _, table = characterise(folder / "ac", header, netlist, vdd, vterm)
+    params = folder / "ac" / "model_params.txt"
+    print(f"r_term_ohm = {r_term:.4f}")
+    for code, (r_series, capacitance) in enumerate(table):
+        print(f"r_series_code{code}_ohm = {r_series:.4f}")
+
+    # Transistors at the checked lengths
+    transistors = {mm: transistor_peaks(folder / f"tran_{mm}mm", header, netlist, mm, vterm) for mm in CHECKED_MM}
+
+    # Model at the same lengths, in both simulators
+    checked = [(f"check_{mm}mm_code{code}", code, mm, 1.0) for mm in CHECKED_MM for code in range(CODES)]
+    write_cases(folder / "cases_check.txt", checked)
+    models = {}
+    for simulator in ("icarus", "verilator"):
+        out = folder / f"{simulator}_check"
+        run_model(simulator, params, folder / "cases_check.txt", out, len(checked))
+        models[simulator] = model_peaks(out, [case[0] for case in checked], vterm)
+
+    # Agreement over the eight codes through 3 mm
+    for simulator in ("icarus", "verilator"):
+        errors = [models[simulator][f"check_{AGREE_MM}mm_code{code}"][0] - transistors[AGREE_MM][code][0]
+                  for code in range(CODES)]
+        if simulator == "icarus":
+            for code, error in enumerate(errors):
+                print(f"error_code{code}_pp = {error:.4f}")
+        print(f"{simulator}_agree_pp = {max(abs(error) for error in errors):.4f}")
+
+    # Choice of code at each checked length
+    worst_steps = 0
+    for mm in CHECKED_MM:
+        best = choose([peak for peak, _ in transistors[mm]], [dynamic for _, dynamic in transistors[mm]])
+        print(f"transistor_code_{mm}mm = {best}")
+        for simulator in ("icarus", "verilator"):
+            found = [models[simulator][f"check_{mm}mm_code{code}"] for code in range(CODES)]
+            picked = choose([peak for peak, _ in found], [dynamic for _, dynamic in found])
+            if simulator == "icarus":
+                print(f"model_code_{mm}mm = {picked}")
+            worst_steps = max(worst_steps, abs(picked - best))
+    print(f"code_error_steps = {worst_steps}")
+
+    # Trim procedure on the model, 1 to 3 mm with the inductance 20 % either way
+    proof = [(f"proof_{mm}mm_x{scale}_code{code}", code, mm, scale)
+             for mm in PROOF_MM for scale in PROOF_SCALES for code in range(CODES)]
+    write_cases(folder / "cases_proof.txt", proof)
+    out = folder / "verilator_proof"
+    run_model("verilator", params, folder / "cases_proof.txt", out, len(proof))
+    worst = (-1.0, None, None)
+    for mm in PROOF_MM:
+        for scale in PROOF_SCALES:
+            names = [f"proof_{mm}mm_x{scale}_code{code}" for code in range(CODES)]
+            found = model_peaks(out, names, vterm)
+            peaks = [found[name][0] for name in names]
+            picked = choose(peaks, [found[name][1] for name in names])
+            if peaks[picked] > worst[0]:
+                worst = (peaks[picked], mm, scale)
+            for name in names:
+                (out / f"{name}.txt").unlink()
+    print(f"trim_worst_pct = {worst[0]:.4f}")
+    print(f"trim_worst_mm = {worst[1]}")
+    print(f"trim_worst_scale = {worst[2]}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -94,3 +94,15 @@ A first Icarus check of the loader declared rst_n with an initial value of 0 and
 
 ## Shunt capacitance table
 wrdata refused wr_singlescale on the const plot ("Option 'singlescale' not possible"), because that plot's scale is only a flag. `bank_cv` writes its ccore table from a plot of its own, whose scale is the point index.
+
+## Line breaks in the model's input
+The first model build split "vterm 1.0" into "vte" and "m" in Icarus. Icarus 13 reads "\r" in a string literal as a plain r, so the letter r counted as white space. The model's text package gives the white-space characters by their codes.
+
+## Case count lost in Verilator
+The model harness printed "no cases" in Verilator after running every case. In Verilator 5.046 a `continue` inside a while loop that also holds a delay loses every change the loop made to the block's variables once it ends (a four-line loop reproduces it). The loops of the model and its harness use no `continue`. Icarus was not affected.
+
+## Reference deck rounding the model's peak
+At code 0 through a 3 mm bond, the linear-shunt reference deck read a peak 0.015 points below the model (11.944 against 11.959 %) and a dynamic peak 0.03 points below. The peak sits on a corner of the reflected wave, exactly one round trip after the end of the source's ramp (2.45 ns). ngspice placed no time point there, so `linearize` cut the corner off, while the model's step lands on it. A PWL source in the reference decks now puts breakpoints on the ramp's corners at the far end and back at the input, and the two agree within 0.0002 points.
+
+## Nonlinear capacitor in ngspice
+A B-source current `I=ddt(q(v))` for the voltage-dependent shunt stopped with "out of range" errors, and a deck that held it beside the other forms ran for ten minutes before it was stopped. The behavioural capacitor `C... q='...'` with the charge of the table (quadratic between points) runs cleanly and is what the C(v) reference deck uses.
