@@ -9,6 +9,11 @@ Tline in 0 far 0 Z0=50 TD=1n
 Lbond far bond {bond_mm*1n}
 Rbond bond pad {bond_mm*0.393}
 
+* The ramp's corners reach the far end after one delay and return after two. The reflected peak
+* can sit on such a corner, so a PWL source puts a breakpoint on each, or ngspice steps round it.
+Vcorner corner 0 PWL(0 0 {t_launch+1n} 0 {t_launch+1.25n} 1 {t_launch+2n} 1 {t_launch+2.25n} 0)
+Rcorner corner 0 1k
+
 * bench supplies and bias
 Vdd vdd 0 {vdd}
 Vterm vterm 0 {vterm}
