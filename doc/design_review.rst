@@ -30,7 +30,7 @@ Where the part it concerns is not built yet, the row says so and the item stands
      - Slow corner, 1 mm bond: every code settles to the same 4 to 5 % level, so codes tie.
      - high
      - One trim procedure (``measure/reflect.py``): within 0.05 points of the smallest peak, the smallest dynamic peak wins.
-     - ``tests/test_reflect.py`` tie rule in both orders; ``trim_1mm`` at the slow corner. The model's choice of code is not built yet.
+     - ``tests/test_reflect.py`` tie rule in both orders; ``trim_1mm`` at the slow corner; row ``model_trim_choice`` (``model`` bench, ``code_error_steps`` at 1, 2 and 3 mm) at every corner, which uses the same ``choose()`` on the model and on the transistors.
    * - DR4
      - Code 000 at the slow corner: ESD drains and the receiver gate overrun the shunt budget.
      - medium
@@ -59,8 +59,8 @@ Where the part it concerns is not built yet, the row says so and the item stands
    * - DR9
      - After reset, sdo comes from a register that reset does not clear.
      - medium
-     - Reset clears the shift register and sets the shadow register to 100.
-     - Not yet covered. Rows ``loader_reset`` and ``loader_bench`` stand pending until the loader's bench and sweep mode are built.
+     - Reset clears the shift register, the working code, the sweep state and the strobe edge detector, and sets the shadow register to 100. Entering sweep mode loads 000.
+     - Row ``loader_reset`` (``benches/loader_reset.sv``: resets from power-up, mid-shift, after a commit, in sweep mode and with strobe held high, other inputs unknown). Row ``loader_bench`` (``benches/loader_tester.py``): reset in the middle of a shift and in sweep mode, a second sweep after leaving the first, which must start from 000.
    * - DR10
      - A full CI run takes about 175 CPU-minutes, not 70.
      - medium
@@ -90,7 +90,7 @@ Where the part it concerns is not built yet, the row says so and the item stands
      - In sweep mode, "the code held during the last measurement" is undefined, since the loader has no input that marks a measurement.
      - medium
      - A commit in sweep mode stores the working code present just before that clock edge, whether or not it was measured. Strobes wrap from 111 to 000.
-     - Not yet covered; sweep mode stands pending with this rule.
+     - Row ``loader_bench`` (``benches/loader_tester.py``): commits in sweep mode without and with a strobe in the same cycle, nine strobes that wrap past 111, checked every cycle against a reference of this rule. The fault ``sweep_commit_after_strobe`` (a commit that takes the code after the strobe) fails that row.
    * - R3
      - The clamps' comment claims 3.5 um ballast drains while ad and pd fit about 1.6 um. With 3.5 um the clamps read about 103 fF and c000 at slow rises to about 301 fF against 320 fF.
      - medium
@@ -124,13 +124,13 @@ Where the part it concerns is not built yet, the row says so and the item stands
    * - P1
      - A circuit fault written into a drawn block's schematic changes no simulation, since the extraction is simulated.
      - high
-     - Circuit faults go into ``fp_rx``, which stays a schematic.
-     - The faults check of ``signoff/faintpad.toml``.
+     - Circuit faults go into ``fp_rx``, which stays a schematic, or into the layout script and the schematics together, rebuilt with ``make layout``.
+     - The faults check of ``signoff/faintpad.toml``: ``tail_mirror_one_to_one`` (``fp_rx``) and ``termination_bar_left_out`` (drawing and schematics).
    * - P2
      - The model's fault "one switch at a tenth of its width" stays inside every model row, because the model is characterised from the same netlist.
      - high
      - The model's fault is one termination bar left out.
-     - Not yet covered; ``fault_circuit_model`` stands pending with the model.
+     - The fault ``termination_bar_left_out`` (drawing, ``fp_term`` and ``fp_core`` schematics together, so LVS stays clean) fails row ``model_trim_proof``.
    * - P3
      - With the range rows judged on leaves only, a drawn routing of 50 fF could pass at 271 fF while the silicon has 321 fF.
      - high
