@@ -12,6 +12,31 @@ CONFIGS = ["signoff/faintpad.toml", "signoff/core.toml"]
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
 
+# signoff calls a run with the schematic receiver "schematic" even where the core is extracted, and a
+# command with no cell "configured", so the benches whose netlists we know are named here.
+BENCH_KINDS = {
+    "trim_1mm": "extracted core, schematic receiver",
+    "trim_3mm": "extracted core, schematic receiver",
+    "return_loss": "extracted core, schematic receiver",
+    "bank_cv": "extracted core, schematic receiver",
+    "link": "extracted core, schematic receiver",
+    "model": "model",
+    "loader_sim": "RTL and model",
+    "loader_reset": "RTL",
+    "loader_flow": "routed netlist",
+}
+
+# The locked loader rows carry no description
+DESCRIPTIONS = {
+    "loader_bench": "failures of the loader's self-checking testbench around the model",
+    "loader_reset": "output bits unknown after reset in Icarus, other inputs unknown during reset",
+    "loader_routed": "violations left by the detailed router in the OpenROAD flow",
+    "loader_setup_slow": "worst setup slack, slow Liberty, 5 % derate",
+    "loader_hold_slow": "worst hold slack, slow Liberty, 5 % derate",
+    "loader_setup_fast": "worst setup slack, fast Liberty, 5 % derate",
+    "loader_hold_fast": "worst hold slack, fast Liberty, 5 % derate",
+}
+
 
 class TableError(Exception):
     """A configuration or values file that is missing or garbled."""
@@ -93,7 +118,7 @@ def limit(row):
 
 def line(name, corner, row, values):
     found = values.get(row["name"], [])
-    model = row["figure"].startswith("model.")
+    bench = row["figure"].split(".")[0]
     if found:
         numbers = [value for _, value, _, _ in found]
         typical = typical_value(found, corner)
@@ -102,13 +127,13 @@ def line(name, corner, row, values):
         if len(units) > 1:
             raise TableError(f"row {row['name']} of {name} has values in several units")
         unit = units.pop() or row.get("unit", "")
-        kinds = ", ".join(dict.fromkeys(kind for _, _, _, kind in found))
+        kinds = BENCH_KINDS.get(bench) or ", ".join(dict.fromkeys(kind for _, _, _, kind in found))
     else:
         cells = ["not measured", "", ""]
         unit = row.get("unit", "")
-        kinds = ""
-    about = row.get("about", row["name"]).replace("|", "\\|")
-    return [row["name"], about, limit(row), *cells, unit, "model" if model else kinds, name]
+        kinds = BENCH_KINDS.get(bench, "")
+    about = row.get("about", DESCRIPTIONS.get(row["name"], row["name"])).replace("|", "\\|")
+    return [row["name"], about, limit(row), *cells, unit, kinds, name]
 
 
 def table(sections):

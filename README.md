@@ -14,7 +14,7 @@ The bond wire (1 nH per mm, Q of 20) looks like a short 50 ohm line once the pad
 
 ## Results
 
-The figures below were made by `signoff run` on both configurations inside `.ci/run` on 2026-12-25, over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), with 8 fixed-seed mismatch samples of the link. The pad, clamps, termination, bank and the routed core are simulated from their extracted layout (capacitance only), and the receiver fp_rx from its schematic, so "extracted core" below means the extracted fp_core with the schematic receiver. signoff labels a row with any schematic block "on the schematic".
+The figures below were made by `signoff run` on both configurations inside `.ci/run` on 2026-12-25 (commit 731bf9b), over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), with 8 fixed-seed mismatch samples of the link. The pad, clamps, termination, bank and the routed core are simulated from their extracted layout (capacitance only), and the receiver fp_rx from its schematic, so "extracted core" below means the extracted fp_core with the schematic receiver. signoff labels a row with any schematic block "on the schematic". `doc/datasheet.md` has every row with its minimum, typical and maximum.
 
 | row | limit | worst | corner | netlist |
 |---|---|---|---|---|
@@ -44,8 +44,17 @@ The figures below were made by `signoff run` on both configurations inside `.ci/
 | bias start-up, 2 pF on the ibias line | at most 200 ns | 107 ns | fast | schematic |
 | settled tail after start-up | at most 5 % | 2.8 % | fast | schematic |
 | overshoot on a 5 % ibias step | at most 20 % | 11.9 % | slow | schematic |
+| model against transistors, 8 codes, 3 mm, Icarus | at most 1.5 points | 0.136 points | slow | model |
+| the same in Verilator | at most 1.5 points | 0.136 points | slow | model |
+| peak after trim on the model, 1 to 3 mm, L within 20 % | at most 15 % | 9.73 % | fast | model |
+| model's code against the transistors', 1, 2 and 3 mm | at most 1 step | 1 step | tt | model |
+| failures of the loader's testbench | 0 | 0 | tt | RTL and model |
+| unknown outputs after reset | 0 | 0 | tt | RTL |
+| route violations of the loader | 0 | 0 | | routed |
+| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 14.80 ns | slow | routed |
+| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.19 ns | fast | routed |
 
-The model rows, the loader's sweep mode, bench, reset test and flow, two planted faults and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints, together with the reference pad's LVS, which signoff refuses for a cell with no device. Rows that the specification does not name (the link at ff and 1.08 V, and every receiver row) are the project's own. Each configuration also plants one fault, and both were caught: code0 and code2 swapped in the core's wiring (LVS of fp_core) and the tail mirror at 1:1 (`rx_gain`). That `.ci/run`, in a fresh clone with an empty HOME, took 220 s of wall time on 8 cores, as it printed at its end.
+faintpad ends SIGNOFF PASS. core ends SIGNOFF OPEN with one item, the reference pad's LVS, which signoff refuses for a cell with no device and which stands in `signoff/pending` with a 'tool:' reason. Rows that the specification does not name (the link at ff and 1.08 V, and every receiver row) are the project's own. The planted faults were all caught: code0 and code2 swapped in the core's wiring (LVS of fp_core), the tail mirror at 1:1 (`rx_gain`, 0.78 at fast), one termination bar left out of the drawing and both schematics (`model_trim_proof`, 19.5 % at slow and 15.6 % at tt), and a sweep commit that takes the code after a strobe of the same cycle (`loader_bench`, 4 failures). That `.ci/run`, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 564 s of wall time on 8 cores, as it printed at its end.
 
 ## Corner crossings
 
@@ -53,7 +62,7 @@ The model rows, the loader's sweep mode, bench, reset test and flow, two planted
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN says that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and the ivlng bridge, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, make and Python 3 with venv, and KLayout for the layout.
+The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN says that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and the ivlng bridge, Icarus Verilog 13, Verilator 5, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD, Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), make and Python 3 with venv, and KLayout for the layout. `make setup` installs the Python packages of `requirements.txt` (NumPy, pytest, KLayout, matplotlib and cocotb) into build/venv.
 
 Set up and run everything (build, tests, sign-off of every configuration in `signoff/`):
 
@@ -63,7 +72,7 @@ Run the tests alone (they need the layout, which `make layout` draws into build/
 
     make test
 
-While designing, one bench at one corner runs as `signoff sim signoff/faintpad.toml trim_3mm --corner tt`.
+While designing, one bench at one corner runs as `signoff sim signoff/faintpad.toml trim_3mm --corner tt`. Outside CI, `make crossings` and `make model-record` write their records into doc/, and `make plots` remakes the datasheet's plots from runs at tt.
 
 ## Ports
 
@@ -82,15 +91,29 @@ The loader's tester interface is synchronous to clk (50 MHz or less), with rst_n
 |---|---|---|
 | clk, rst_n | in | clock and active-low reset |
 | sdi, shift | in | serial code, MSB first, taken while shift is high |
-| commit | in | copies the shift register into the shadow register that drives code |
+| commit | in | stores the shift register (or, in sweep mode, the working code) in the shadow register |
+| sweep | in | sweep mode while high |
+| strobe | in | each rising strobe steps the working code in sweep mode |
 | sdo | out | MSB of the shift register |
-| code[2:0] | out | bank code, 100 after reset |
+| code[2:0] | out | bank code: the working code in sweep mode, the shadow register otherwise, 100 after reset |
 
-Sweep mode is not built yet. When it is, a commit in sweep mode will store the working code present just before that clock edge, whether or not it was measured, and the strobes will wrap from 111 to 000.
+## Trim loader
+
+`rtl/fp_loader.sv` holds a 3-bit shift register, the shadow register that drives the bank, and a working code for sweep mode. Entering sweep mode loads 000 into the working code, and each rising strobe steps it by one, wrapping from 111 to 000. A strobe that rises on the entry edge is not counted, so every sweep starts its measurements at 000. A commit in sweep mode stores the working code that the bank showed before that clock edge, whether or not it was measured, also when a strobe rises in the same cycle. Leaving sweep mode without a commit returns the bank to the shadow register. Reset clears the shift register, the working code, the sweep state and the strobe edge detector, and sets the shadow register to 100, so an untrimmed part sits mid-range.
+
+`loader_sim` is a cocotb testbench (`benches/loader_tester.py`, top `benches/fp_loader_bench.sv`) of the loader driving the bank of the channel model in Icarus. It first characterises the extracted core at typical, as the model bench does. A reference of the loader in Python is stepped on every clock and compared with the RTL's outputs at every cycle. The directed cases are a serial load, reset in the middle of a shift and in sweep mode, strobes outside sweep mode and during a shift, commits in sweep mode with and without a strobe in the same cycle, leaving and re-entering sweep mode, nine strobes that wrap, and a strobe held high into sweep entry. The tester's trim procedure then sweeps the eight codes at 1, 2 and 3 nH, measures each on the model, steps round to the best and commits it, and the committed code is measured again. `loader_reset` (`benches/loader_reset.sv`) resets the loader from power-up, mid-shift, after a commit and in sweep mode with every other input unknown, and counts unknown output bits. `loader_flow` (`benches/loader_flow.sh`, `flow/fp_loader/`) takes the loader through the kit's stock OpenROAD flow with sg13g2_stdcell and times the routed result one Liberty corner at a time with a 5 % derate. The link bench loads code 101 through the same loader in d_cosim, with sweep held low.
 
 ## Trim
 
-At production test the tester steps through all eight codes and keeps the one with the smallest reflected peak. The reflected step is the wave at the line input less the incident wave (centred on vterm), taken less its own level just before the step arrives. Among codes within 0.05 points of the smallest peak we keep the one whose step, less its settled level as a copy of the incident edge, has the smallest peak. Without that rule, the slow corner's 4 to 5 % termination error makes the best codes at 1 mm tie. The benches and `measure/reflect.py` share this procedure.
+At production test the tester steps through all eight codes in sweep mode and keeps the one with the smallest reflected peak. The reflected step is the wave at the line input less the incident wave (centred on vterm), taken less its own level just before the step arrives. Among codes within 0.05 points of the smallest peak we keep the one whose step, less its settled level as a copy of the incident edge, has the smallest peak. Without that rule, the slow corner's 4 to 5 % termination error makes the best codes at 1 mm tie. The benches, the model bench and the loader's testbench all call `choose()` in `measure/reflect.py`. The datasheet gives the tester's sequence.
+
+## Model
+
+`model/fp_channel_model.sv` is a real-number model of the reflection bench: the 50 ohm source, the 1 ns line as forward and backward waves, the bond (L and the series R of a Q of 20 at 1.25 GHz), and the pad node with the termination and one shunt branch (a series R and a capacitance that depends on the pad voltage) standing for pad, clamps, bank and receiver together. It steps 0.5 ps with trapezoidal integration, and solves the charge of the nonlinear capacitor exactly in each segment of its table. The same sources build for Icarus and for Verilator (`make model`), and `tests/test_model.py` holds the model to ngspice decks of the same ideal circuit within 0.02 points.
+
+The `model` bench (`model/bench.py`) runs at each corner. It measures the admittance of the extracted core with the schematic receiver at the pad, at 1 MHz for the termination and at 1.25 GHz for each code at pad voltages of 0 V to vdd in 0.1 V steps, and writes the parameter file. It then runs the transistor-level reflection at every code for 1, 2 and 3 mm (the trim benches' own deck), the same 24 cases on the model in both simulators, and the trim procedure on the model from 1 to 3 mm in 0.1 mm steps with the inductance at 0.8, 1.0 and 1.2 times nominal (in Verilator). At 3 mm the model reads up to 0.14 points above the transistors at the low codes, and within 0.035 points at codes 100 to 111, where the optimum lies. At tt and 1 mm it picks code 001 where the transistors pick 000, whose peaks lie 0.02 points apart, because one series R and C at 1.25 GHz describes the unswitched pad node less well than the switched units.
+
+`make model-record` runs the model bench at the three corners and the seven crossings and the trim on each model over 0.8 to 3.6 nH in 0.05 nH steps, and writes `doc/model_record.md`. Every case there meets every model limit, and the worst peak after trim over the whole bond range is 9.78 % (ff at 1.08 V and 85 C, 3.6 nH).
 
 ## Receiver
 
@@ -120,9 +143,11 @@ Our own rule measurement, `layout/measure_rules.py`, runs in `make layout` on ev
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; fp_core is the flat schematic of the drawn core, and fp_padwell, fp_corewell and faintpad are the unlisted levels above |
 | layout/ | the drawing script, our own rule measurement and the picture script |
-| benches/ | ngspice decks of each row, the loader's d_cosim wrapper and the crossing script |
+| benches/ | ngspice decks of each row, the loader's d_cosim wrapper, its reset test, cocotb testbench and flow script, and the crossing and model-record scripts |
 | rtl/ | fp_loader.sv |
+| model/ | the channel model in SystemVerilog, its harness, the characterisation and the model bench |
+| flow/ | the loader's OpenROAD flow settings and constraints |
 | measure/ | the reflection, trim and link measurements that the benches' post scripts run |
-| tests/ | tests of those measurements and of the layout's own checks, with their decks in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | tests of those measurements, the model and the layout's own checks, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | both configurations, the locked limits, the process crossings and the pending list |
-| doc/ | design review table, design notes, crossing record and the layout picture |
+| doc/ | datasheet and its plots, design review table, design notes, crossing and model records, the plot and table scripts and the layout picture |

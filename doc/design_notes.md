@@ -106,3 +106,9 @@ At code 0 through a 3 mm bond, the linear-shunt reference deck read a peak 0.015
 
 ## Nonlinear capacitor in ngspice
 A B-source current `I=ddt(q(v))` for the voltage-dependent shunt stopped with "out of range" errors, and a deck that held it beside the other forms ran for ten minutes before it was stopped. The behavioural capacitor `C... q='...'` with the charge of the table (quadratic between points) runs cleanly and is what the C(v) reference deck uses.
+
+## Model at code 000 and 1 mm
+At tt the model bench picked code 001 at 1 mm where the transistors pick 000. The two codes lie 0.02 points apart on the transistors (2.731 and 2.754 %), and the model reads code 000 0.20 points high there (0.11 points at 3 mm). Code 000's shunt is the unswitched pad node (pad, clamps, receiver input, off units), whose series R falls from 56 to 16 ohm between 0.8 and 3.2 GHz, so one series R and C taken at 1.25 GHz misses the faster edges that a short bond passes. A parallel C plus a series R and C fitted over 0.4 to 6.3 GHz still left a 10 % error at code 000. The choice stays within the row's one step at every corner and crossing of the model record, so the model keeps the single R and C of the characterisation.
+
+## Termination fault at the fast corner
+The planted fault with one termination bar left out reads 19.5 % after trim at slow and 15.6 % at tt, but 11.2 % at fast, where res bcs brings the three bars to about 60 ohm. It fails `model_trim_proof` at two corners of three.
