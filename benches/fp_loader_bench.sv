@@ -4,9 +4,6 @@
 
 module fp_loader_bench;
 
-  localparam real QUALITY = 20.0;
-  localparam real FREQUENCY = 1.25e9;
-
   // Tester side
   logic clk;
   logic rst_n;
@@ -23,6 +20,7 @@ module fp_loader_bench;
   logic done;
   logic channel_launch;
   real  inductance;
+  real  resistance;
   int   measurements;
   string waves;
 
@@ -49,6 +47,7 @@ module fp_loader_bench;
     channel_launch = 1'b0;
     measurements = 0;
     inductance = 0.0;
+    resistance = 0.0;
     if (!$value$plusargs("params=%s", parameters)) $fatal(1, "+params=FILE is missing");
     if (!$value$plusargs("waves=%s", waves)) $fatal(1, "+waves=DIR is missing");
     channel.load_parameters(parameters);
@@ -56,7 +55,7 @@ module fp_loader_bench;
 
   // Each launch sets the bond and names its waveform file before the model starts
   always @(posedge launch) begin
-    channel.set_bond(inductance, 2.0 * 3.14159265358979 * FREQUENCY * inductance / QUALITY);
+    channel.set_bond(inductance, resistance);
     channel.set_output($sformatf("%s/measure_%0d.txt", waves, measurements));
     measurements = measurements + 1;
     #1 channel_launch = 1'b1;

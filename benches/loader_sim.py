@@ -9,19 +9,12 @@ sys.path.insert(0, str(ROOT))
 
 from cocotb_tools.runner import get_runner  # noqa: E402
 
-from model.characterise import SimulationError, characterise  # noqa: E402
+from model.characterise import SimulationError, characterise, signoff_environment  # noqa: E402
 
 SOURCES = ["rtl/fp_loader.sv", "model/fp_model_text.sv", "model/fp_channel_model.sv", "benches/fp_loader_bench.sv"]
 
 
 def main():
-    try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, vterm = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTERM"])
-    except (KeyError, ValueError) as missing:
-        print(f"error: the bench needs SIGNOFF_DIR, _HEADER, _NETLIST, _VDD and _VTERM ({missing})", file=sys.stderr)
-        return 1
     if os.environ.get("SIGNOFF_CORNER") not in (None, "tt"):
         print(f"error: the loader's bench characterises the core at typical, not {os.environ['SIGNOFF_CORNER']}",
               file=sys.stderr)
@@ -29,6 +22,7 @@ def main():
 
     # Model parameters at typical
     try:
+        folder, header, netlist, vdd, vterm = signoff_environment()
         characterise(folder / "ac", header, netlist, vdd, vterm)
     except (SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -8,6 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from measure.reflect import choose, step_file
+from model.bench import bond_resistance
 
 CLOCK_NS = 20
 RESET_CODE = 4
@@ -118,6 +119,7 @@ class Tester:
     async def measure(self, bond_nh):
         """One reflected step on the model at the bank's present code; returns peak and dynamic peak."""
         self.dut.inductance.value = bond_nh * 1e-9
+        self.dut.resistance.value = bond_resistance(bond_nh * 1e-9)
         self.dut.launch.value = 1
         await RisingEdge(self.dut.done)
         self.dut.launch.value = 0

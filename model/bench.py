@@ -1,15 +1,13 @@
 """Model bench: characterises the core at one corner, compares the model with the transistors and proves the trim on it."""
 
-import argparse
 import math
-import os
-import pathlib
 import subprocess
 import sys
 
 from measure.reflect import choose, step_file
 from measure.waves import MeasureError
-from model.characterise import CODES, ROOT, SimulationError, characterise, deck_head, run_ngspice
+from model.characterise import (CODES, FREQUENCY, ROOT, SimulationError, characterise, deck_head, run_ngspice,
+                                 signoff_environment)
 
 ICARUS = ROOT / "build" / "model" / "fp_model_bench.vvp"
 VERILATOR = ROOT / "build" / "model" / "verilator" / "Vfp_model_bench"
@@ -17,7 +15,6 @@ VERILATOR = ROOT / "build" / "model" / "verilator" / "Vfp_model_bench"
 # Bond: 1 nH per mm, and the series resistance of a Q of 20 at 1.25 GHz
 HENRY_PER_MM = 1e-9
 QUALITY = 20
-FREQUENCY = 1.25e9
 
 CHECKED_MM = (1, 2, 3)
 AGREE_MM = 3
@@ -25,9 +22,8 @@ PROOF_MM = [round(1 + 0.1 * step, 1) for step in range(21)]
 PROOF_SCALES = (0.8, 1.0, 1.2)
 
 
-def bond(millimetres, scale=1.0):
-    inductance = millimetres * HENRY_PER_MM * scale
-    return inductance, 2 * math.pi * FREQUENCY * inductance / QUALITY
+def bond_resistance(inductance):
+    return 2 * math.pi * FREQUENCY * inductance / QUALITY
 
 
 def transistor_peaks(folder, header, netlist, millimetres, vterm):
@@ -39,10 +35,10 @@ def transistor_peaks(folder, header, netlist, millimetres, vterm):
 
 
 def write_cases(path, cases):
+    """Writes (name, code, inductance) cases with the bond's series resistance."""
     with open(path, "w") as handle:
-        for name, code, millimetres, scale in cases:
-            inductance, resistance = bond(millimetres, scale)
-            handle.write(f"{name} {code} {inductance:.9g} {resistance:.9g}\n")
+        for name, code, inductance in cases:
+            handle.write(f"{name} {code} {inductance:.9g} {bond_resistance(inductance):.9g}\n")
 
 
 def run_model(simulator, params, cases_file, out, count):
@@ -67,19 +63,30 @@ def model_peaks(out, names, vterm):
     return {name: step_file(out / f"{name}.txt", vterm) for name in names}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
+def trim_on_model(folder, params, bonds, tag, vterm):
+    """The trim procedure on the model in Verilator for each bond of {label: inductance}; returns {label: (code, peak)}.
+
+    The waveforms are deleted once measured, because a proof writes hundreds of them.
+    """
+    cases = [(f"{tag}_{label}_code{code}", code, inductance) for label, inductance in bonds.items() for code in range(CODES)]
+    write_cases(folder / f"cases_{tag}.txt", cases)
+    out = folder / f"verilator_{tag}"
+    run_model("verilator", params, folder / f"cases_{tag}.txt", out, len(cases))
+    chosen = {}
+    for label in bonds:
+        names = [f"{tag}_{label}_code{code}" for code in range(CODES)]
+        found = model_peaks(out, names, vterm)
+        peaks = [found[name][0] for name in names]
+        picked = choose(peaks, [found[name][1] for name in names])
+        chosen[label] = (picked, peaks[picked])
+        for name in names:
+            (out / f"{name}.txt").unlink()
+    return chosen
+
+
+def main():
     try:
-        folder = pathlib.Path(args.dir)
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, vterm = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTERM"])
-    except (KeyError, TypeError, ValueError) as missing:
-        print(f"error: the bench needs SIGNOFF_DIR, _HEADER, _NETLIST, _VDD and _VTERM ({missing})", file=sys.stderr)
-        return 1
-    try:
-        report(folder, header, netlist, vdd, vterm)
+        report(*signoff_environment())
     except (SimulationError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -98,7 +105,7 @@ def report(folder, header, netlist, vdd, vterm):
     transistors = {mm: transistor_peaks(folder / f"tran_{mm}mm", header, netlist, mm, vterm) for mm in CHECKED_MM}
 
     # Model at the same lengths, in both simulators
-    checked = [(f"check_{mm}mm_code{code}", code, mm, 1.0) for mm in CHECKED_MM for code in range(CODES)]
+    checked = [(f"check_{mm}mm_code{code}", code, mm * HENRY_PER_MM) for mm in CHECKED_MM for code in range(CODES)]
     write_cases(folder / "cases_check.txt", checked)
     models = {}
     for simulator in ("icarus", "verilator"):
@@ -129,25 +136,13 @@ def report(folder, header, netlist, vdd, vterm):
     print(f"code_error_steps = {worst_steps}")
 
     # Trim procedure on the model, 1 to 3 mm with the inductance 20 % either way
-    proof = [(f"proof_{mm}mm_x{scale}_code{code}", code, mm, scale)
-             for mm in PROOF_MM for scale in PROOF_SCALES for code in range(CODES)]
-    write_cases(folder / "cases_proof.txt", proof)
-    out = folder / "verilator_proof"
-    run_model("verilator", params, folder / "cases_proof.txt", out, len(proof))
-    worst = (-1.0, None, None)
-    for mm in PROOF_MM:
-        for scale in PROOF_SCALES:
-            names = [f"proof_{mm}mm_x{scale}_code{code}" for code in range(CODES)]
-            found = model_peaks(out, names, vterm)
-            peaks = [found[name][0] for name in names]
-            picked = choose(peaks, [found[name][1] for name in names])
-            if peaks[picked] > worst[0]:
-                worst = (peaks[picked], mm, scale)
-            for name in names:
-                (out / f"{name}.txt").unlink()
-    print(f"trim_worst_pct = {worst[0]:.4f}")
-    print(f"trim_worst_mm = {worst[1]}")
-    print(f"trim_worst_scale = {worst[2]}")
+    bonds = {(mm, scale): mm * HENRY_PER_MM * scale for mm in PROOF_MM for scale in PROOF_SCALES}
+    chosen = trim_on_model(folder, params, {f"{mm}mm_x{scale}": henry for (mm, scale), henry in bonds.items()},
+                           "proof", vterm)
+    (mm, scale), (_, peak) = max(zip(bonds, chosen.values()), key=lambda item: item[1][1])
+    print(f"trim_worst_pct = {peak:.4f}")
+    print(f"trim_worst_mm = {mm}")
+    print(f"trim_worst_scale = {scale}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Parameters of the channel model from AC runs of the drawn core and the receiver at one corner."""
 
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -15,6 +16,15 @@ VOLT_STEP = 0.1
 
 class SimulationError(Exception):
     """An ngspice run that failed or left out what the script reads."""
+
+
+def signoff_environment():
+    """Run folder, header, netlist, vdd and vterm that signoff gives a command bench."""
+    try:
+        return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTERM"]))
+    except (KeyError, ValueError) as missing:
+        raise SimulationError(f"the bench needs SIGNOFF_DIR, _HEADER, _NETLIST, _VDD and _VTERM ({missing})") from None
 
 
 def wrappers():

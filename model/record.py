@@ -1,21 +1,29 @@
 """Trim record on the model over the whole bond range, from the parameter files of model bench runs."""
 
 import argparse
-import math
 import pathlib
 import re
 import sys
+import tomllib
 
-from measure.reflect import choose
 from measure.waves import MeasureError
-from model.bench import FREQUENCY, QUALITY, model_peaks, run_model
-from model.characterise import CODES, SimulationError
+from model.bench import trim_on_model
+from model.characterise import ROOT, SimulationError
 
 # 0.8 to 3.6 nH in 0.05 nH steps, with the series resistance of a Q of 20 at 1.25 GHz
 FINE_NH = [round(0.8 + 0.05 * step, 2) for step in range(57)]
 OUTSIDE_NH = [0.4, 0.6, 0.7, 3.8, 4.0, 4.5, 5.0]
 FIGURES = ("icarus_agree_pp", "verilator_agree_pp", "code_error_steps", "trim_worst_pct")
-LIMITS = {"icarus_agree_pp": 1.5, "verilator_agree_pp": 1.5, "code_error_steps": 1, "trim_worst_pct": 15}
+
+
+def model_limits():
+    """The locked upper limits of the model bench's figures, by figure name."""
+    with open(ROOT / "signoff" / "faintpad.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    limits = {row["figure"].split(".", 1)[1]: row["max"] for row in rows if row["figure"].startswith("model.")}
+    if set(limits) != set(FIGURES):
+        raise MeasureError(f"the locked limits hold model rows for {sorted(limits)}, not {sorted(FIGURES)}")
+    return limits
 
 
 def bench_figures(run):
@@ -32,35 +40,16 @@ def bench_figures(run):
 
 def fine_trim(run, vterm, grid=FINE_NH, tag="fine"):
     """Worst peak after trim and where, and each bond's code and peak, over a grid on this run's parameters."""
-    cases = []
-    for nh in grid:
-        for code in range(CODES):
-            inductance = nh * 1e-9
-            cases.append((f"{tag}_{nh}nh_code{code}", code, inductance, 2 * math.pi * FREQUENCY * inductance / QUALITY))
-    cases_file = run / f"cases_{tag}.txt"
-    cases_file.write_text("".join(f"{name} {code} {inductance:.9g} {resistance:.9g}\n"
-                                  for name, code, inductance, resistance in cases))
-    out = run / f"verilator_{tag}"
-    run_model("verilator", run / "ac" / "model_params.txt", cases_file, out, len(cases))
-    worst = (-1.0, None, None)
-    chosen = []
-    for nh in grid:
-        names = [f"{tag}_{nh}nh_code{code}" for code in range(CODES)]
-        found = model_peaks(out, names, vterm)
-        peaks = [found[name][0] for name in names]
-        picked = choose(peaks, [found[name][1] for name in names])
-        chosen.append((picked, peaks[picked]))
-        if peaks[picked] > worst[0]:
-            worst = (peaks[picked], nh, picked)
-        for name in names:
-            (out / f"{name}.txt").unlink()
-    return worst, chosen
+    chosen = trim_on_model(run, run / "ac" / "model_params.txt", {f"{nh}nh": nh * 1e-9 for nh in grid}, tag, vterm)
+    worst_nh, (worst_code, worst_peak) = max(zip(grid, chosen.values()), key=lambda item: item[1][1])
+    return (worst_peak, worst_nh, worst_code), list(chosen.values())
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", help="NAME=FOLDER=VTERM: a model bench run folder and its vterm")
     args = parser.parse_args(argv)
+    limits = model_limits()
     failed = False
     lines = ["| case | Icarus agree (pp) | Verilator agree (pp) | code error (steps) | trim worst, 1 to 3 mm (%) "
              "| trim worst, 0.8 to 3.6 nH (%) | at | codes chosen from 0.8 to 3.6 nH |",
@@ -77,7 +66,8 @@ def main(argv=None):
             lines.append(f"| {name} | failed: {error} | | | | | | |")
             failed = True
             continue
-        misses = [key for key, limit in LIMITS.items() if figures[key] > limit] + (["fine"] if worst > 15 else [])
+        misses = [key for key, limit in limits.items() if figures[key] > limit]
+        misses += ["fine"] if worst > limits["trim_worst_pct"] else []
         failed = failed or bool(misses)
         lines.append(f"| {name} | {figures['icarus_agree_pp']:.3f} | {figures['verilator_agree_pp']:.3f} "
                      f"| {figures['code_error_steps']:.0f} | {figures['trim_worst_pct']:.2f} | {worst:.2f} "
