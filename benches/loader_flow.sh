@@ -38,15 +38,27 @@ PY
 )
 echo "route_violations = $violations"
 
+# Routed size, fill and tap cells left out
+python3 - "$logs/6_report.json" <<'PY'
+import json, sys
+with open(sys.argv[1]) as file:
+    metrics = json.load(file)
+count = metrics["finish__design__instance__count__stdcell"]
+area = metrics["finish__design__instance__area__stdcell"]
+print(f"routed_cells = {int(count)}")
+print(f"routed_area_um2 = {float(area):.1f}")
+PY
+
 # Slack, one corner at a time
 for corner in slow fast; do
     case $corner in
-        slow) liberty=$libs/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-        fast) liberty=$libs/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+        slow) liberty=$libs/sg13g2_stdcell_slow_1p08V_125C.lib factor=1.11 ;;
+        fast) liberty=$libs/sg13g2_stdcell_fast_1p32V_m40C.lib factor=0.89 ;;
     esac
     log=$out/slack_$corner.log
     if ! LOADER_CORNER=$corner LOADER_LIBERTY=$liberty LOADER_ODB=$results/6_final.odb \
-            LOADER_SPEF=$results/6_final.spef LOADER_SDC=$flow_dir/constraint.sdc \
+            LOADER_RCX_RULES=$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules LOADER_RC_FACTOR=$factor \
+            LOADER_SPEF=$out/$corner.spef LOADER_SDC=$flow_dir/constraint.sdc \
             openroad -exit -no_init -no_splash "$flow_dir/slack.tcl" > "$log" 2>&1; then
         cat "$log" >&2
         echo "ERROR: timing at the $corner corner failed" >&2

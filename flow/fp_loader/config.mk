@@ -5,6 +5,9 @@ export PLATFORM = ihp-sg13g2
 loader_flow_dir := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 export VERILOG_FILES = $(abspath $(loader_flow_dir)/../../rtl/fp_loader.sv)
 export SDC_FILE = $(loader_flow_dir)/constraint.sdc
+
+# SDC_FILE is gone from the environment by the CTS step, so the repair after it reads this name
+export LOADER_SDC = $(loader_flow_dir)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Repair at both corners
@@ -13,6 +16,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(loader_flow_dir)/post_cts.tcl
 
 # Floorplan
 # The core is 100 um square, far more than the logic needs, because the platform's power ring

@@ -1,11 +1,22 @@
-# Slack of the routed loader at one corner, with a 5 % derate
+# Slack of the routed loader at one corner, with its own parasitics and a 5 % derate
 
 set corner $env(LOADER_CORNER)
 
 read_liberty $env(LOADER_LIBERTY)
 read_db $env(LOADER_ODB)
-read_sdc $env(LOADER_SDC)
+
+# Parasitics
+# The platform has one set of extraction rules, so the slow corner takes them 11 % up and the
+# fast corner 11 % down, for maximum and minimum RC.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $env(LOADER_RCX_RULES)
+set factor $env(LOADER_RC_FACTOR)
+adjust_rc -res_factor $factor -cc_factor $factor -gndc_factor $factor
+write_spef $env(LOADER_SPEF)
 read_spef $env(LOADER_SPEF)
+
+set ::clock_tree_built 1
+read_sdc $env(LOADER_SDC)
 set_propagated_clock [all_clocks]
 
 set_timing_derate -early 0.95
