@@ -53,14 +53,15 @@ module loader_reset;
     end
   endtask
 
-  task automatic check_outputs(input string state, input string moment);
+  task automatic check_outputs(input string state, input string moment,
+                               input logic [2:0] code_wanted = 3'b100);
     int unknown;
     unknown = $countbits({sdo, code}, 1'bx, 1'bz);
     unknown_outputs += unknown;
     if (unknown != 0) $display("%s, %s: sdo %b code %b unknown", state, moment, sdo, code);
-    else if (sdo !== 1'b0 || code !== 3'b100) begin
-      $display("ERROR: %s, %s: sdo %b code %b, reset gives sdo 0 code 100", state, moment, sdo,
-               code);
+    else if (sdo !== 1'b0 || code !== code_wanted) begin
+      $display("ERROR: %s, %s: sdo %b code %b, expected sdo 0 code %b", state, moment, sdo,
+               code, code_wanted);
       errors++;
     end
   endtask
@@ -116,6 +117,21 @@ module loader_reset;
     repeat (3) cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b1);
     expect_state("sweep with strobe held high", 1'b0, 3'b001);
     reset_from("sweep with strobe held high");
+
+    // Released with sweep and strobe held high
+    // The first edge after release enters sweep mode and loads 000. The strobe that is already
+    // high there is not counted, and it never rises again.
+    {clk, sdi, shift, commit, sweep, strobe} = 'x;
+    #1 rst_n = 1'b0;
+    #HALF_PERIOD check_outputs("release in sweep", "during reset");
+    {clk, sdi, shift, commit} = '0;
+    {sweep, strobe} = 2'b11;
+    #HALF_PERIOD rst_n = 1'b1;
+    #HALF_PERIOD check_outputs("release in sweep", "after release");
+    repeat (2) cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b1);
+    check_outputs("release in sweep", "two clocks after release", 3'b000);
+    cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
+    check_outputs("release in sweep", "after leaving sweep");
 
     $display("unknown_outputs = %0d", unknown_outputs);
     if (errors != 0) $fatal(1, "%0d errors in the reset sequences", errors);

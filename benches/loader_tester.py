@@ -204,6 +204,24 @@ async def loader_around_the_model(dut):
     await tester.strobe(1)
     await tester.cycle(sweep=0)
 
+    # Commit on the edge where sweep mode begins: it stores the shift register
+    await tester.load(0b110, commit=False)
+    await tester.cycle(sweep=1, commit=1)
+    await tester.cycle(commit=0)
+    await tester.strobe(2)
+    await tester.cycle(sweep=0)
+    await tester.cycle()
+    if tester.output("code") != 0b110:
+        tester.fail(f"commit where sweep begins: the bank holds {tester.output('code')}, expected the shift register's 6")
+
+    # Commit on the edge where it ends: it stores the working code
+    await tester.cycle(sweep=1)
+    await tester.strobe(3)
+    await tester.cycle(sweep=0, commit=1)
+    await tester.cycle(commit=0)
+    if tester.output("code") != 0b011:
+        tester.fail(f"commit where sweep ends: the bank holds {tester.output('code')}, expected the working code 3")
+
     # Reset in sweep mode
     await tester.cycle(sweep=1)
     await tester.strobe(3)
