@@ -1,17 +1,19 @@
 * step through a 1 ns line and the bond into the whole macro, at every code
-.param t_launch=200p
 .param code=0
 
-* source: 200 mV incident step centred on vterm, 200 ps 10-90 %
-Vsrc src 0 PWL(0 {vterm-0.2} {t_launch} {vterm-0.2} {t_launch+250p} {vterm+0.2}) ac 1
-Rsrc src in 50
-Tline in 0 far 0 Z0=50 TD=1n
+* Source and line
+* 400 mV open circuit, so a 200 mV incident step centred on vterm, 200 ps 10-90 %. The model
+* bench reads these six values from here for the channel model.
+.param t_launch=200p t_ramp=250p swing=0.4 r_source=50 z_line=50 t_line=1n
+Vsrc src 0 PWL(0 {vterm-swing/2} {t_launch} {vterm-swing/2} {t_launch+t_ramp} {vterm+swing/2}) ac 1
+Rsrc src in {r_source}
+Tline in 0 far 0 Z0={z_line} TD={t_line}
 Lbond far bond {bond_mm*1n}
 Rbond bond pad {bond_mm*0.393}
 
 * The ramp's corners reach the far end after one delay and return after two. The reflected peak
 * can sit on such a corner, so a PWL source puts a breakpoint on each, or ngspice steps round it.
-Vcorner corner 0 PWL(0 0 {t_launch+1n} 0 {t_launch+1.25n} 1 {t_launch+2n} 1 {t_launch+2.25n} 0)
+Vcorner corner 0 PWL(0 0 {t_launch+t_line} 0 {t_launch+t_line+t_ramp} 1 {t_launch+2*t_line} 1 {t_launch+2*t_line+t_ramp} 0)
 Rcorner corner 0 1k
 
 * bench supplies and bias

@@ -18,6 +18,7 @@ QUALITY = 20
 
 CHECKED_MM = (1, 2, 3)
 AGREE_MM = 3
+SHORT_MM = 1
 PROOF_MM = [round(1 + 0.1 * step, 1) for step in range(21)]
 PROOF_SCALES = (0.8, 1.0, 1.2)
 
@@ -113,14 +114,15 @@ def report(folder, header, netlist, vdd, vterm):
         run_model(simulator, params, folder / "cases_check.txt", out, len(checked))
         models[simulator] = model_peaks(out, [case[0] for case in checked], vterm)
 
-    # Agreement over the eight codes through 3 mm
-    for simulator in ("icarus", "verilator"):
-        errors = [models[simulator][f"check_{AGREE_MM}mm_code{code}"][0] - transistors[AGREE_MM][code][0]
-                  for code in range(CODES)]
-        if simulator == "icarus":
-            for code, error in enumerate(errors):
-                print(f"error_code{code}_pp = {error:.4f}")
-        print(f"{simulator}_agree_pp = {max(abs(error) for error in errors):.4f}")
+    # Agreement over the eight codes through 3 mm, the rows' length, and through 1 mm, where the error is largest
+    for mm in (AGREE_MM, SHORT_MM):
+        tag = "" if mm == AGREE_MM else f"_{mm}mm"
+        for simulator in ("icarus", "verilator"):
+            errors = [models[simulator][f"check_{mm}mm_code{code}"][0] - transistors[mm][code][0] for code in range(CODES)]
+            if simulator == "icarus":
+                for code, error in enumerate(errors):
+                    print(f"error{tag}_code{code}_pp = {error:.4f}")
+            print(f"{simulator}_agree{tag}_pp = {max(abs(error) for error in errors):.4f}")
 
     # Choice of code at each checked length
     worst_steps = 0

@@ -53,6 +53,36 @@ def run_ngspice(folder, deck):
     return log
 
 
+# Source and line of the reflection deck, by the model's key for each of the deck's parameters
+REFLECT_DECK = ROOT / "benches" / "reflect_sweep.inc"
+SOURCE_AND_LINE = {"launch": "t_launch", "ramp": "t_ramp", "swing": "swing", "r_source": "r_source",
+                   "z_line": "z_line", "line_delay": "t_line"}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A plain SPICE number such as 250p or 1.5meg; anything else, an expression too, is refused."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise SimulationError(f"'{text}' is not a plain SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def source_and_line(deck=REFLECT_DECK):
+    """The source's and line's values as the reflection deck sets them in its .param lines."""
+    values = {}
+    for line in pathlib.Path(deck).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
+                values[name.lower()] = value
+    found = {}
+    for key, name in SOURCE_AND_LINE.items():
+        if name not in values:
+            raise SimulationError(f"{deck} sets no .param {name}")
+        found[key] = spice_number(values[name])
+    return found
+
+
 def pad_volts(vdd):
     """Pad voltages of the capacitance table: 0 V to the supply in 0.1 V steps, and the supply itself."""
     count = int(math.floor(vdd / VOLT_STEP + 1e-9))
@@ -145,8 +175,9 @@ def parameters(points, vterm, volts):
 
 
 def write_parameters(path, vterm, r_term, volts, table):
-    lines = [f"vterm {vterm!r}", f"r_term {r_term:.9g}", f"points {len(volts)}",
-             "volts " + " ".join(f"{volt!r}" for volt in volts)]
+    lines = [f"{key} {value!r}" for key, value in source_and_line().items()]
+    lines += [f"vterm {vterm!r}", f"r_term {r_term:.9g}", f"points {len(volts)}",
+              "volts " + " ".join(f"{volt!r}" for volt in volts)]
     for code, (r_series, capacitance) in enumerate(table):
         lines.append(f"code {code} {r_series:.9g} " + " ".join(f"{value:.9g}" for value in capacitance))
     pathlib.Path(path).write_text("\n".join(lines) + "\n")

@@ -1,9 +1,10 @@
-// fp_channel_model is the real-number model of the reflection bench: a 50 ohm source, a lossless
-// 1 ns line, the bond (L and R in series) and the pad node, where the termination to vterm sits
-// beside one shunt branch of series R and voltage-dependent C that stands for pad, clamps, bank
-// and receiver. A rising launch takes the code, starts from DC at the source's low level and steps
-// 5.3 ns of simulation time at 0.5 ps, then writes v(src), v(in) and v(far) as a wrdata file and
-// holds done until launch falls.
+// fp_channel_model is the real-number model of the reflection bench: a resistive source with a
+// ramp, a lossless line, the bond (L and R in series) and the pad node, where the termination to
+// vterm sits beside one shunt branch of series R and voltage-dependent C that stands for pad,
+// clamps, bank and receiver. Source and line come from the parameter file with the pad node, as
+// the bench read them from its deck. A rising launch takes the code, starts from DC at the
+// source's low level and steps 5.3 ns of simulation time at 0.5 ps, then writes v(src), v(in) and
+// v(far) as a wrdata file and holds done until launch falls.
 
 `timescale 1ps / 1fs
 
@@ -17,13 +18,17 @@ module fp_channel_model (
 
   localparam real STEP = 0.5e-12;
   localparam int WINDOW_STEPS = 10600;
-  localparam int LINE_STEPS = 2000;
-  localparam real Z0 = 50.0;
-  localparam real LAUNCH_TIME = 200e-12;
-  localparam real RAMP_TIME = 250e-12;
-  localparam real HALF_SWING = 0.2;
+  localparam int MAX_LINE_STEPS = 8000;
   localparam int CODES = 8;
   localparam int MAX_POINTS = 64;
+
+  // Source and line
+  real launch_time;
+  real ramp_time;
+  real swing;
+  real r_source;
+  real z_line;
+  int  line_steps;
 
   // Parameters of one corner
   real vterm;
@@ -43,8 +48,8 @@ module fp_channel_model (
   int    decimate = 2;
 
   // Waves on the line, one slot per step of the 1 ns delay
-  real incident[LINE_STEPS];
-  real reflected[LINE_STEPS];
+  real incident[MAX_LINE_STEPS];
+  real reflected[MAX_LINE_STEPS];
 
   // Table region of the last charge solve, from -1 (below the first point) to points - 1 (above the last)
   int region = 0;
@@ -65,6 +70,15 @@ module fp_channel_model (
       $fatal(1, "%s line %0d: %s has %0d values, expected %0d", path, line_number, key, count - 1, expected - 1);
   endfunction
 
+  // A key with one number, given once
+  task automatic single_value(input string path, input int line_number, input string line, input string key,
+                              inout bit seen, output real value);
+    if (seen) $fatal(1, "%s line %0d: %s given twice", path, line_number, key);
+    expect_words(path, line_number, key, word_count(line), 2);
+    seen = 1'b1;
+    value = number_in(path, line_number, line, 1);
+  endtask
+
   task automatic load_parameters(input string path);
     int    file;
     int    line_number = 0;
@@ -77,6 +91,13 @@ module fp_channel_model (
     bit    has_r_term = 1'b0;
     bit    has_points = 1'b0;
     bit    has_volts = 1'b0;
+    bit    has_launch = 1'b0;
+    bit    has_ramp = 1'b0;
+    bit    has_swing = 1'b0;
+    bit    has_r_source = 1'b0;
+    bit    has_z_line = 1'b0;
+    bit    has_line_delay = 1'b0;
+    real   line_delay;
     real   value;
 
     parameters_loaded = 1'b0;
@@ -122,6 +143,29 @@ module fp_channel_model (
         end
         has_volts = 1'b1;
 
+      end else if (key == "launch") begin
+        single_value(path, line_number, line, key, has_launch, launch_time);
+        if (launch_time < 0.0) $fatal(1, "%s line %0d: launch must not be negative", path, line_number);
+      end else if (key == "ramp") begin
+        single_value(path, line_number, line, key, has_ramp, ramp_time);
+        if (ramp_time <= 0.0) $fatal(1, "%s line %0d: ramp must be positive", path, line_number);
+      end else if (key == "swing") begin
+        single_value(path, line_number, line, key, has_swing, swing);
+      end else if (key == "r_source") begin
+        single_value(path, line_number, line, key, has_r_source, r_source);
+        if (r_source <= 0.0) $fatal(1, "%s line %0d: r_source must be positive", path, line_number);
+      end else if (key == "z_line") begin
+        single_value(path, line_number, line, key, has_z_line, z_line);
+        if (z_line <= 0.0) $fatal(1, "%s line %0d: z_line must be positive", path, line_number);
+
+      // The line is a ring of waves one step apart, so its delay must be a whole number of steps
+      end else if (key == "line_delay") begin
+        single_value(path, line_number, line, key, has_line_delay, line_delay);
+        line_steps = $rtoi(line_delay / STEP + 0.5);
+        if (line_steps < 1 || line_steps > MAX_LINE_STEPS || (line_steps * STEP - line_delay) * (line_steps * STEP - line_delay) > 1e-6 * STEP * STEP)
+          $fatal(1, "%s line %0d: line_delay must be a whole number of %g s steps, up to %0d", path, line_number,
+                 STEP, MAX_LINE_STEPS);
+
       end else if (key == "code") begin
         if (!has_points) $fatal(1, "%s line %0d: code before points", path, line_number);
         if (next_code >= CODES) $fatal(1, "%s line %0d: more than %0d code lines", path, line_number, CODES);
@@ -149,6 +193,12 @@ module fp_channel_model (
     if (!has_r_term) $fatal(1, "%s: r_term is missing", path);
     if (!has_points) $fatal(1, "%s: points is missing", path);
     if (!has_volts) $fatal(1, "%s: volts is missing", path);
+    if (!has_launch) $fatal(1, "%s: launch is missing", path);
+    if (!has_ramp) $fatal(1, "%s: ramp is missing", path);
+    if (!has_swing) $fatal(1, "%s: swing is missing", path);
+    if (!has_r_source) $fatal(1, "%s: r_source is missing", path);
+    if (!has_z_line) $fatal(1, "%s: z_line is missing", path);
+    if (!has_line_delay) $fatal(1, "%s: line_delay is missing", path);
     if (next_code != CODES) $fatal(1, "%s: %0d code lines, expected %0d", path, next_code, CODES);
 
     // Charge at each table point, from 0 at the first (exact for a linear C between points)
@@ -219,11 +269,12 @@ module fp_channel_model (
 
   // Source
 
+  // Open-circuit voltage, a ramp centred on vterm
   function automatic real source_voltage(int step_index);
     real time_s = real'(step_index) * STEP;
-    if (time_s <= LAUNCH_TIME) return vterm - HALF_SWING;
-    if (time_s >= LAUNCH_TIME + RAMP_TIME) return vterm + HALF_SWING;
-    return vterm - HALF_SWING + 2.0 * HALF_SWING * (time_s - LAUNCH_TIME) / RAMP_TIME;
+    if (time_s <= launch_time) return vterm - 0.5 * swing;
+    if (time_s >= launch_time + ramp_time) return vterm + 0.5 * swing;
+    return vterm - 0.5 * swing + swing * (time_s - launch_time) / ramp_time;
   endfunction
 
   // One window
@@ -235,8 +286,10 @@ module fp_channel_model (
   // solved exactly in its table region, so the charge is conserved and C(v) lags by no step.
   task automatic run_window(input logic [2:0] which);
     int          file;
-    logic [10:0] slot;
+    logic [12:0] slot;
     real         source;
+    real         source_share;
+    real         source_reflection;
     real         incident_in;
     real         incident_far;
     real         reflected_in;
@@ -266,24 +319,28 @@ module fp_channel_model (
     if (file == 0) $fatal(1, "%s: cannot open the waveform file", output_path);
     $fwrite(file, "time v(src) v(in) v(far)\n");
 
-    // DC state at the source's low level
-    incident_in = 0.5 * (vterm - HALF_SWING);
-    bond_current = (2.0 * incident_in - vterm) / (Z0 + bond_resistance + r_term);
+    // DC state at the source's low level, with the line's voltage split into its two waves
+    source = source_voltage(0);
+    bond_current = (source - vterm) / (r_source + bond_resistance + r_term);
     pad_voltage = vterm + r_term * bond_current;
-    far_voltage = 2.0 * incident_in - Z0 * bond_current;
+    far_voltage = source - r_source * bond_current;
     inductor_voltage = 0.0;
     shunt_voltage = pad_voltage;
     shunt_current = 0.0;
     shunt_charge = charge_at(which, shunt_voltage);
     region = 0;
-    for (int i = 0; i < LINE_STEPS; i++) begin
-      incident[i] = incident_in;
-      reflected[i] = far_voltage - incident_in;
+    for (int i = 0; i < line_steps; i++) begin
+      incident[i] = 0.5 * (far_voltage + z_line * bond_current);
+      reflected[i] = 0.5 * (far_voltage - z_line * bond_current);
     end
+
+    // Source end of the line
+    source_share = z_line / (r_source + z_line);
+    source_reflection = (r_source - z_line) / (r_source + z_line);
 
     // Companion conductances
     inductor_conductance = STEP / (2.0 * bond_inductance);
-    line_norton_conductance = inductor_conductance / (1.0 + inductor_conductance * (Z0 + bond_resistance));
+    line_norton_conductance = inductor_conductance / (1.0 + inductor_conductance * (z_line + bond_resistance));
     term_conductance = 1.0 / r_term;
     series_conductance = 1.0 / r_series[which];
     pad_conductance = line_norton_conductance + term_conductance + series_conductance;
@@ -291,18 +348,18 @@ module fp_channel_model (
     drive_capacitance = 0.5 * STEP * drive_conductance;
 
     for (int n = 0; n <= WINDOW_STEPS; n++) begin
-      slot = 11'(n % LINE_STEPS);
+      slot = 13'(n % line_steps);
 
-      // A matched source launches half its open-circuit voltage, whatever comes back
+      // The source launches its share of the open-circuit voltage and reflects what comes back
       source = source_voltage(n);
-      incident_in = 0.5 * source;
       incident_far = incident[slot];
       reflected_in = reflected[slot];
+      incident_in = source_share * source + source_reflection * reflected_in;
 
       if (n > 0) begin
-        // Line end (2 incident_far behind Z0) and bond at the pad
+        // Line end (2 incident_far behind z_line) and bond at the pad
         line_norton_current = (bond_current + inductor_conductance * (inductor_voltage + 2.0 * incident_far))
-                            / (1.0 + inductor_conductance * (Z0 + bond_resistance));
+                            / (1.0 + inductor_conductance * (z_line + bond_resistance));
 
         // Shunt capacitor
         drive_current = series_conductance * (line_norton_current + term_conductance * vterm) / pad_conductance;
@@ -315,7 +372,7 @@ module fp_channel_model (
         pad_voltage = (line_norton_current + term_conductance * vterm + series_conductance * shunt_voltage)
                     / pad_conductance;
         bond_current = line_norton_current - line_norton_conductance * pad_voltage;
-        far_voltage = 2.0 * incident_far - Z0 * bond_current;
+        far_voltage = 2.0 * incident_far - z_line * bond_current;
         inductor_voltage = far_voltage - bond_resistance * bond_current - pad_voltage;
       end
 

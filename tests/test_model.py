@@ -188,6 +188,35 @@ def test_voltage_dependent_shunt_moves_the_peak(model_runs):
     assert large_linear - large_table > 0.3
 
 
+def test_source_and_line_from_the_parameter_file(tmp_path):
+    # A 30 ohm source on a 60 ohm, 0.7 ns line: every value differs from the reflection deck's own
+    values = {"r_source": "30", "z_line": "60", "line_delay": "7e-10", "ramp": "3e-10", "swing": "0.3"}
+    lines = []
+    for line in (CASES / "model_linear_params.txt").read_text().splitlines():
+        key = line.split()[0]
+        lines.append(f"{key} {values[key]}" if key in values else line)
+    (tmp_path / "params.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "cases.txt").write_text("mismatched 6 3e-9 1.178\n")
+    done = run_model("verilator", tmp_path / "params.txt", tmp_path / "cases.txt", tmp_path / "out")
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    r_term, _, codes = parameter_table(CASES / "model_linear_params.txt")
+    r_series, capacitance = codes[6]
+    deck = (CASES / "model_linear.sp").read_text()
+    for old, new in (("{vterm-0.2}", "{vterm-0.15}"), ("{vterm+0.2}", "{vterm+0.15}"), ("{t_launch+250p}", "{t_launch+300p}"),
+                     ("Rsrc src in 50", "Rsrc src in 30"), ("Z0=50 TD=1n", "Z0=60 TD=0.7n")):
+        assert old in deck
+        deck = deck.replace(old, new)
+    ngspice_run(tmp_path / "ngspice", deck, {"rterm": r_term, "rshunt": r_series, "cshunt": capacitance[0]})
+
+    time, line_in = read(tmp_path / "out" / "mismatched.txt", "time", "v(in)")
+    reference_time, reference_in = read(tmp_path / "ngspice" / "step.txt", "time", "v(in)")
+    assert numpy.max(numpy.abs(line_in - numpy.interp(time, reference_time, reference_in))) < 1e-3
+    # DC before the step: 0.85 V behind 30 ohm into the bond and termination (a 50 ohm source gives 0.922 V)
+    current = (0.85 - VTERM) / (30 + 1.178 + r_term)
+    assert line_in[0] == pytest.approx(0.85 - 30 * current, abs=1e-9)
+
+
 # Icarus against Verilator
 
 @pytest.mark.parametrize("case", ["code0_3mm", "code6_3mm"])
@@ -215,11 +244,17 @@ def garble(text, how):
         lines = [line for line in lines if not line.startswith("vterm")]
     elif how == "half_a_number":
         lines[codes[1]] = lines[codes[1]].replace("4.500000e-13", "4.5e-", 1)
+    elif how == "missing_line_delay":
+        lines = [line for line in lines if not line.startswith("line_delay")]
+    elif how == "line_delay_off_the_step":
+        lines = [("line_delay 1.0002e-09" if line.startswith("line_delay") else line) for line in lines]
+    elif how == "source_given_twice":
+        lines.insert(0, "r_source 75")
     return "\n".join(lines) + "\n"
 
 
 GARBLED = ["missing_code_line", "word_for_number", "codes_out_of_order", "short_code_line", "missing_vterm",
-           "half_a_number"]
+           "half_a_number", "missing_line_delay", "line_delay_off_the_step", "source_given_twice"]
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
