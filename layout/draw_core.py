@@ -754,7 +754,7 @@ def draw_rx():
     bar_n = line[1] + 1.2
     bar_p = bar_n + cm_width + 1.0
     bus_n = bar_p + 0.7
-    bus_p = bus_n + 0.6
+    bus_p = bus_n + 1.2
     pair_y = bus_p + 0.9
     cm_x = x_p + 0.28
     resistor = pcell("rhigh", w=microns(cm_width), l=microns(cm_length), b="0", ps="0.18u")
