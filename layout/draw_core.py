@@ -629,7 +629,6 @@ def draw_rx():
     sizes = RX_SIZES
     cell = layout.create_cell("fp_rx")
     rail_top = 2.0
-    shapes = {}
 
     # Tail row
     row_y = 3.2
