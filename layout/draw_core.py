@@ -278,8 +278,13 @@ def well_size(cell):
 
     In fp_core the clamps and the bank have wells of their own, so only the one under the pad counts.
     """
+    return well_size_at(cell, 0, 0)
+
+
+def well_size_at(cell, x, y):
+    """The same for the well under the point (x, y) in um, the opening's centre in a cell that places the pad."""
     wells = db.Region(cell.begin_shapes_rec(layout.layer(*NWELL))).merged()
-    well = wells.interacting(db.Region(db.Box(-1, -1, 1, 1)))
+    well = wells.interacting(db.Region(db.Box(um(x) - 1, um(y) - 1, um(x) + 1, um(y) + 1)))
     return well.area() * layout.dbu ** 2, well.perimeter() * layout.dbu
 
 
@@ -1043,6 +1048,136 @@ def draw_core(pad, clamps, term, bank):
     return cell
 
 
+# faintpad, the whole macro
+# The core sits at the lower left and the receiver to its right, both on the bottom edge, so that
+# the bank's vss strap runs on into the receiver's vss rail. Coordinates are the macro's, with its
+# lower left corner at the origin, and every place on the two cells is found from their own labels.
+RX_GAP = 6.3          # core's right edge to the receiver
+PAD_STACK = 2.6       # width of the pad node's via stack beside the receiver's input
+VTERM_WIDTH = 1.0
+BREAK_STRAP = 0.6
+
+
+def labels_of(cell):
+    """{name: (drawing layer, x, y)} for the text labels in the cell itself, in um."""
+    found = {}
+    for drawing, text in TEXT.items():
+        for shape in cell.shapes(layout.layer(*text)).each():
+            if shape.is_text():
+                position = shape.text_dpos
+                found[shape.text_string] = (drawing, position.x, position.y)
+    return found
+
+
+def shape_under(cell, drawing, x, y):
+    """Bounding box, in um, of the merged metal under a point of the cell."""
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*drawing))).merged()
+    point = db.Region(db.Box(um(x) - 1, um(y) - 1, um(x) + 1, um(y) + 1))
+    under = metal.interacting(point)
+    if under.is_empty():
+        fail(f"{cell.name}: nothing on layer {drawing} under ({x}, {y})")
+    return under.bbox().to_dtype(layout.dbu)
+
+
+def edge_band(cell, drawing, x, y, edge_x):
+    """Bottom and top, in um, of the metal under a label where it meets the cell's edge at edge_x."""
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*drawing))).merged()
+    point = db.Region(db.Box(um(x) - 1, um(y) - 1, um(x) + 1, um(y) + 1))
+    net = metal.interacting(point)
+    at_edge = net & db.Region(db.Box(um(edge_x) - 50, um(y - 3), um(edge_x), um(y + 3)))
+    if at_edge.is_empty():
+        fail(f"{cell.name}: the metal under ({x}, {y}) does not reach x = {edge_x}")
+    band = at_edge.bbox().to_dtype(layout.dbu)
+    return band.bottom, band.top
+
+
+def draw_top(core, rx):
+    """fp_core and fp_rx side by side, the pad node through the receiver's protection, and the macro's pins."""
+    cell = layout.create_cell("faintpad")
+    core_box = core.dbbox()
+    rx_box = rx.dbbox()
+    core_x, core_y = -core_box.left, -core_box.bottom
+    rx_x = snap(core_box.width() + RX_GAP)
+    place(cell, core, core_x, core_y)
+    place(cell, rx, rx_x, 0)
+    top = core_box.height()
+    core_labels = {name: (layer, x + core_x, y + core_y) for name, (layer, x, y) in labels_of(core).items()}
+    rx_labels = {name: (layer, x + rx_x, y) for name, (layer, x, y) in labels_of(rx).items()}
+
+    # Pad node on TopMetal1 from the lead, round the termination, down a stack to the receiver's input
+    _, inp_x, inp_y = rx_labels["inp"]
+    inp = shape_under(rx, METAL2, inp_x - rx_x, inp_y)
+    stack_left = rx_x - PAD_STACK - 0.7
+    stack_right = rx_x - 0.7
+    _, lead_x, lead_y = core_labels["pad"]
+    box(cell, TOPMETAL1, lead_x + 0.9, lead_y - 1.5, stack_right, lead_y + 1.5)
+    box(cell, TOPMETAL1, stack_left, inp_y - 1.3, stack_right, lead_y + 1.5)
+    via_stack(cell, stack_left, inp_y - 1.3, stack_right, inp_y + 1.3, METAL2, TOPMETAL1)
+    box(cell, METAL2, stack_right, inp.bottom, rx_x + inp.right, inp.top)
+    label(cell, TOPMETAL2, "pad", core_x, core_y)
+
+    # vterm from the termination's bus to the top edge and to the receiver's reference input
+    layer, term_x, term_y = core_labels["vterm"]
+    bus = shape_under(core, layer, term_x - core_x, term_y - core_y)
+    bus.move(core_x, core_y)
+    vterm_left = snap(core_box.width() + 1.0)
+    vterm_right = vterm_left + VTERM_WIDTH
+    _, inn_x, inn_y = rx_labels["inn"]
+    inn = shape_under(rx, METAL2, inn_x - rx_x, inn_y)
+    box(cell, METAL1, bus.right - 0.5, bus.bottom, vterm_right, bus.top)
+    cuts(cell, VIA1, 0.19, 0.5, vterm_left + 0.1, bus.bottom + 0.05, vterm_right - 0.1, bus.top - 0.05)
+    box(cell, METAL2, vterm_left, inn.bottom, vterm_right, top)
+    box(cell, METAL2, vterm_right, inn.bottom, rx_x + inn.right, inn.top)
+    label(cell, METAL2, "vterm", (vterm_left + vterm_right) / 2, top - 0.3)
+
+    # ibias straight up to the top edge
+    _, ibias_x, ibias_y = rx_labels["ibias"]
+    ibias = shape_under(rx, METAL3, ibias_x - rx_x, ibias_y)
+    box(cell, METAL3, rx_x + ibias.left, rx_box.top - 1.0, rx_x + ibias.right, top)
+    label(cell, METAL3, "ibias", rx_x + (ibias.left + ibias.right) / 2, top - 0.3)
+
+    # vss: the bank's strap on into the receiver's bottom rail
+    strap_bottom = core_y + BANK_AT[1] - 2.6
+    strap_top = core_y + BANK_AT[1] - 1.0
+    strap_right = core_x + RIGHT_VSS[1]
+    shape_under(core, METAL2, RIGHT_VSS[1] - 0.5, BANK_AT[1] - 1.8)
+    for metal in (METAL1, METAL2):
+        box(cell, metal, strap_right - 0.5, strap_bottom, rx_x + 1.0, strap_top)
+    cuts(cell, VIA1, 0.19, 0.5, strap_right, strap_bottom + 0.1, rx_x - 0.2, strap_top - 0.1)
+    label(cell, METAL2, "vss", core_x + LEFT_VSS[0] + 0.5, strap_bottom + 0.8)
+
+    # vdd: the core's right vdd vertical across to the receiver's top rail on Metal3
+    _, vdd_x, vdd_y = rx_labels["vdd"]
+    rail = shape_under(rx, METAL2, vdd_x - rx_x, vdd_y)
+    rail_bottom, rail_top = rail.top - 1.8, rail.top - 0.2
+    right_vdd = (core_x + RIGHT_VDD[0], core_x + RIGHT_VDD[1])
+    box(cell, METAL3, right_vdd[0], rail_bottom, rx_x + 2.5, rail_top)
+    cuts(cell, VIA2, 0.19, 0.5, right_vdd[0] + 0.1, rail_bottom + 0.1, right_vdd[1] - 0.1, rail_top - 0.1)
+    cuts(cell, VIA2, 0.19, 0.5, rx_x + 0.5, rail_bottom + 0.1, rx_x + 2.4, rail_top - 0.1)
+
+    # Loop break joined just outside the receiver's right edge
+    edge = rx_x + rx_box.right
+    right = edge + BREAK_STRAP
+    bands = [edge_band(rx, METAL2, x - rx_x, y, rx_box.right) for name in ("bias_drive", "bias_gate")
+             for _, x, y in [rx_labels[name]]]
+    box(cell, METAL2, edge, min(band[0] for band in bands), right, max(band[1] for band in bands))
+
+    # Outputs and the vdd rail carried to the macro's new right edge
+    for name in ("outp", "outn"):
+        _, x, y = rx_labels[name]
+        bottom, top_edge = edge_band(rx, METAL4, x - rx_x, y, rx_box.right)
+        box(cell, METAL4, edge - 0.3, bottom, right, top_edge)
+        label(cell, METAL4, name, right - 0.2, (bottom + top_edge) / 2)
+    box(cell, METAL2, edge - 0.3, rail.top - 2.0, right, rail.top)
+    label(cell, METAL2, "vdd", right - 0.2, rail.top - 1.0)
+
+    # Code inputs and the well stay where the core has them
+    for name in ("code0", "code1", "code2", "nwell"):
+        layer, x, y = core_labels[name]
+        label(cell, layer, name, x, y)
+    return cell
+
+
 # klayout -r runs this file as a script, not as __main__
 term = draw_term()
 clamps = draw_clamps()
@@ -1051,6 +1186,7 @@ pad = draw_pad()
 refpad = draw_refpad()
 core = draw_core(pad, clamps, term, bank)
 rx = draw_rx()
+macro = draw_top(core, rx)
 
 area, perimeter = well_size(pad)
 print(f"fp_pad nwell_area_um2 = {area:.2f} nwell_perimeter_um = {perimeter:.2f}")
@@ -1066,5 +1202,10 @@ for drawn in (pad, refpad, core):
     if clearance < 11.2:
         fail(f"{drawn.name}: an Activ lies within 11.2 um of the opening (Pad.d1R)")
 
-for drawn in (term, clamps, bank, pad, refpad, core, rx):
+area, perimeter = well_size_at(macro, macro.dbbox().left - core.dbbox().left, macro.dbbox().bottom - core.dbbox().bottom)
+print(f"faintpad nwell_area_um2 = {area:.2f} nwell_perimeter_um = {perimeter:.2f}")
+box_um = macro.dbbox()
+print(f"faintpad width_um = {box_um.width():.2f} height_um = {box_um.height():.2f}")
+
+for drawn in (term, clamps, bank, pad, refpad, core, rx, macro):
     write(drawn)
