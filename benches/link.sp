@@ -39,7 +39,7 @@ xdut pad vterm ibias outp outn code0 code1 code2 vdd vss faintpad
 * Next stage on its own supply and bias
 vddload vdd_load 0 {vdd}
 iload 0 ibias_load {ibias}
-xload outp outn loadp loadn ibias_load vdd_load vss fp_rx
+xload outp outn loadp loadn ibias_load vdd_load vss bias_load bias_load fp_rx
 xcloadp loadp vss cparasitic c=10f
 xcloadn loadn vss cparasitic c=10f
 

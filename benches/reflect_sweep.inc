@@ -32,7 +32,7 @@ Rcode2 bit2 code2 1k
 xdut pad vterm ibias outp outn code0 code1 code2 vdd 0 faintpad
 
 * next CML stage and its wiring
-xload outp outn loadp loadn ibias_load vdd_load 0 fp_rx
+xload outp outn loadp loadn ibias_load vdd_load 0 bias_load bias_load fp_rx
 Xwirep loadp 0 cparasitic c=10f
 Xwiren loadn 0 cparasitic c=10f
 

@@ -13,7 +13,7 @@ Ibias 0 ibias pwl(0 0 {tramp} {ibias} {tstep} {ibias} {tstep + 50p} {1.05*ibias}
 Vcm cm 0 pwl(0 0 {tramp} {vterm})
 Rsp cm inp 25
 Rsn cm inn 25
-Xrx inp inn outp outn ibias vdd 0 fp_rx
+Xrx inp inn outp outn ibias vdd 0 bias bias fp_rx
 
 * The bias line from a shared generator, 2 pF, is the hardest load for the loop
 Xpin ibias 0 cparasitic c={cpin}
@@ -21,13 +21,14 @@ Xpin ibias 0 cparasitic c={cpin}
 * Next stage
 Vddn vddn 0 pwl(0 0 {tramp} {vdd})
 Ibiasn 0 ibiasn pwl(0 0 {tramp} {ibias})
-Xnext outp outn nextp nextn ibiasn vddn 0 fp_rx
+Xnext outp outn nextp nextn ibiasn vddn 0 biasn biasn fp_rx
 
 .control
-save @n.xrx.xmt1.nsg13_lv_nmos[ids] @n.xrx.xmt2.nsg13_lv_nmos[ids] @n.xrx.xmt3.nsg13_lv_nmos[ids]
-+ @n.xrx.xmt4.nsg13_lv_nmos[ids] @n.xrx.xmt5.nsg13_lv_nmos[ids]
+
+* The tail current is the supply pin's, since vdd feeds nothing but the loads
+save i(vdd)
 tran 50p 900n 0 50p
-let tail_ua = 1e6*(@n.xrx.xmt1.nsg13_lv_nmos[ids] + @n.xrx.xmt2.nsg13_lv_nmos[ids] + @n.xrx.xmt3.nsg13_lv_nmos[ids] + @n.xrx.xmt4.nsg13_lv_nmos[ids] + @n.xrx.xmt5.nsg13_lv_nmos[ids])
+let tail_ua = -1e6*i(vdd)
 meas tran before find tail_ua at=590n
 meas tran after find tail_ua at=899n
 meas tran peak max tail_ua from=600n to=900n

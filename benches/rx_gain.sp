@@ -8,7 +8,7 @@ fp_rx gain, input capacitance, power, headroom and swing into its next stage
 Vdd vdd 0 {vdd}
 Ibias 0 ibias_src {ibias}
 Vibias ibias_src ibias 0
-Xrx inp inn outp outn ibias vdd 0 fp_rx
+Xrx inp inn outp outn ibias vdd 0 bias bias fp_rx
 
 * Drive about vterm through 25 ohm per side
 * AC is differential and the transient is single-ended on inp, 80 ps 10-90% edges at 1.25 GHz.
@@ -21,7 +21,7 @@ Rsn srcn inn 25
 * Next stage on its own supply, plus wiring
 Vddn vddn 0 {vdd}
 Ibiasn 0 ibiasn {ibias}
-Xnext outp outn nextp nextn ibiasn vddn 0 fp_rx
+Xnext outp outn nextp nextn ibiasn vddn 0 biasn biasn fp_rx
 Xwirep outp 0 cparasitic c=10f
 Xwiren outn 0 cparasitic c=10f
 
@@ -29,20 +29,29 @@ Xwiren outn 0 cparasitic c=10f
 Vddy vddy 0 {vdd}
 Ibiasy 0 ibiasy {ibias}
 Vpad pady 0 dc {vterm} ac 1
-Xrxy pady cm outpy outny ibiasy vddy 0 fp_rx
+Xrxy pady cm outpy outny ibiasy vddy 0 biasy biasy fp_rx
 Vddz vddz 0 {vdd}
 Ibiasz 0 ibiasz {ibias}
-Xnexty outpy outny nextpy nextny ibiasz vddz 0 fp_rx
+Xnexty outpy outny nextpy nextny ibiasz vddz 0 biasz biasz fp_rx
 Xwirepy outpy 0 cparasitic c=10f
 Xwireny outny 0 cparasitic c=10f
 
 .control
 
 * Devices judged for headroom
-* The tail current is the sum of its units. fp_rx mirrors 50 tail fingers from the 10 fingers
-* that carry ibias (reference and bleed), so the ratio is 5.
-set pair = ( xm1 xm2 )
-set tail = ( xmt1 xmt2 xmt3 xmt4 xmt5 )
+* They are found by their terminals in the netlist that ngspice runs, because an extraction
+* renumbers them, splits them into fingers and may swap drain and source.
+listing e > rx_listing.txt
+set pair = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate xrx.gatep --gate xrx.gaten --channel xrx.tail any` )
+set tail = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate bias --channel xrx.tail 0` )
+set next_pair = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate xnext.gatep --gate xnext.gaten --channel xnext.tail any` )
+set next_tail = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate biasn --channel xnext.tail 0` )
+if $#pair < 2 or $#tail < 1 or $#next_pair < 2 or $#next_tail < 1
+  echo ERROR: the pair or the tail of a receiver was not found in the listing
+  quit 1
+end
+
+* Tail currents from the supply pins, which feed nothing but the loads
 let mirror_ratio = 5
 
 * Results made before the first analysis, so every later plot sees them
@@ -74,7 +83,7 @@ foreach step 0 0.1 -0.1
     let ibias_v = v(ibias)
   else
     foreach dev $pair $tail
-      let sat_margin_mv = min(sat_margin_mv, 1000*(@n.xrx.{$dev}.nsg13_lv_nmos[vds] - @n.xrx.{$dev}.nsg13_lv_nmos[vdss]))
+      let sat_margin_mv = min(sat_margin_mv, 1000*(abs(@{$dev}[vds]) - @{$dev}[vdss]))
     end
   end
   if $step = 0.1
@@ -82,16 +91,12 @@ foreach step 0 0.1 -0.1
     let out_swing_mv = 1000*(v(outp) - v(outn))
   end
 
-  foreach dev $pair $tail
-    let next_sat_margin_mv = min(next_sat_margin_mv, 1000*(@n.xnext.{$dev}.nsg13_lv_nmos[vds] - @n.xnext.{$dev}.nsg13_lv_nmos[vdss]))
+  foreach dev $next_pair $next_tail
+    let next_sat_margin_mv = min(next_sat_margin_mv, 1000*(abs(@{$dev}[vds]) - @{$dev}[vdss]))
   end
 
-  let tail_a = 0
-  let next_tail_a = 0
-  foreach dev $tail
-    let tail_a = tail_a + @n.xrx.{$dev}.nsg13_lv_nmos[ids]
-    let next_tail_a = next_tail_a + @n.xnext.{$dev}.nsg13_lv_nmos[ids]
-  end
+  let tail_a = -i(vdd)
+  let next_tail_a = -i(vddn)
   let tail_error_pct = max(tail_error_pct, 100*abs(tail_a/(mirror_ratio*ibias_dc) - 1))
   let next_tail_error_pct = max(next_tail_error_pct, 100*abs(next_tail_a/(mirror_ratio*ibias_dc) - 1))
 end

@@ -33,7 +33,7 @@ Rcode2 bit2 code2 1k
 * Next stage on its own supply and bias, plus wiring
 Vdd_load vdd_load 0 {vdd}
 Ibias_load 0 ibias_load {ibias}
-xload outp outn loadp loadn ibias_load vdd_load 0 fp_rx
+xload outp outn loadp loadn ibias_load vdd_load 0 bias_load bias_load fp_rx
 Xwirep outp 0 cparasitic c=10f
 Xwiren outn 0 cparasitic c=10f
 

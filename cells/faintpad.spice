@@ -5,5 +5,5 @@
 
 .subckt faintpad pad vterm ibias outp outn code0 code1 code2 vdd vss
 xcore pad vterm code0 code1 code2 vdd vss fp_corewell
-xrx pad vterm outp outn ibias vdd vss fp_rx
+xrx pad vterm outp outn ibias vdd vss rx_bias rx_bias fp_rx
 .ends faintpad

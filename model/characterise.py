@@ -85,7 +85,7 @@ xdut pad vterm ibias outp outn code0 code1 code2 vdd 0 faintpad
 * Next CML stage on its own supply, so the receiver input sees its Miller load
 Vdd_load vdd_load 0 {vdd}
 Ibias_load 0 ibias_load {ibias}
-xload outp outn loadp loadn ibias_load vdd_load 0 fp_rx
+xload outp outn loadp loadn ibias_load vdd_load 0 bias_load bias_load fp_rx
 Xwirep loadp 0 cparasitic c=10f
 Xwiren loadn 0 cparasitic c=10f
 """
