@@ -1,6 +1,4 @@
-faintpad link: 2.5 Gb/s alternating pattern through a 3 mm bond, code loaded by fp_loader
-
-.include ../cells/faintpad.spice
+* faintpad link through a 3 mm bond, code loaded by fp_loader; the top deck sets the pattern
 
 * ngspice drops trtol to 1 when XSPICE devices are present. We set it for every run, because the
 * calibration runs have none and must step like the final run.
@@ -14,14 +12,18 @@ faintpad link: 2.5 Gb/s alternating pattern through a 3 mm bond, code loaded by 
 .param tcommit={3.5*tclk}
 .param tpat={with_loader == 1 ? tcommit + 2n : 1n}
 .param tbit=400p
-.param nbits=40
-.param njudged=32
 .param tedge=250p
 .param tline=1n
 .param swing=0.44
 
 * Windows for the control block
 .csparam swing={swing}
+.csparam vterm_dc={vterm}
+.csparam tbit={tbit}
+.csparam tedge={tedge}
+.csparam nbits={nbits}
+.csparam njudged={njudged}
+.csparam prbs={prbs}
 .csparam vhalf={vdd/2}
 .csparam tpat={tpat}
 .csparam tsave={tpat - 1n}
@@ -44,8 +46,8 @@ xcloadp loadp vss cparasitic c=10f
 xcloadn loadn vss cparasitic c=10f
 
 * Pattern source, line and bond
-* The source rests at its low level outside the pattern and is centred on vterm, so the pad is too.
-vsig sig 0 pulse({vterm - swing/2} {vterm + swing/2} {tpat} {tedge} {tedge} {tbit - tedge} {2*tbit} {nbits/2})
+* The control block writes the pattern into this source before each run.
+vsig sig 0 pwl(0 {vterm - swing/2} 1n {vterm - swing/2})
 rsig sig line_in 50
 tboard line_in 0 line_out 0 z0=50 td={tline}
 lbond line_out bond 3n
@@ -106,17 +108,66 @@ set wr_vecnames
 set numdgt=12
 let target_mv = 200
 
+* Bits: 1010... or PRBS7 (x^7 + x^6 + 1) from all ones
+let bits = vector(nbits)
+let state = 127
+let k = 0
+while k < nbits
+  if prbs = 7
+    let msb = floor(state/64)
+    let tap = floor(state/32) - 2*msb
+    let bits[k] = msb
+    let state = 2*(state - 64*msb) + msb + tap - 2*msb*tap
+  else
+    let bits[k] = 1 - k + 2*floor(k/2)
+  end
+  let k = k + 1
+end
+if prbs ne 0 and prbs ne 7
+  echo ERROR: no pattern prbs = $&prbs
+  quit 1
+end
+
+* Source corners as (time, level) pairs, levels in units of half the swing
+* Every bit starts its edge at its own boundary, and the source rests low outside the pattern.
+let shape = vector(4*nbits + 6)
+let shape[1] = -1
+let k = 0
+while k <= nbits
+  let before = -1
+  let after = -1
+  if k > 0
+    let before = 2*bits[k - 1] - 1
+  end
+  if k < nbits
+    let after = 2*bits[k] - 1
+  end
+  let shape[4*k + 2] = k*tbit
+  let shape[4*k + 3] = before
+  let shape[4*k + 4] = k*tbit + tedge
+  let shape[4*k + 5] = after
+  let k = k + 1
+end
+let index = vector(4*nbits + 6)
+let is_time = 1 - index + 2*floor(index/2)
+let half_swing = swing/2
+
 * Calibration of the pad amplitude
+let source = is_time*(shape + tpat) + (1 - is_time)*(vterm_dc + half_swing*shape)
+let source[0] = 0
+alter @vsig[pwl] = source
 save v(pad)
 tran 1p $&tend 0 500p
 meas tran cal_high max v(pad) from=$&tfirst to=$&tlast
 meas tran cal_low min v(pad) from=$&tfirst to=$&tlast
-let swing_next = swing * target_mv / (1000 * (cal_high - cal_low))
+let half_swing = half_swing * target_mv / (1000 * (cal_high - cal_low))
 
 * Final run with the loader
 alterparam with_loader=1
-alterparam swing=$&swing_next
 reset
+let source = is_time*(shape + tpat) + (1 - is_time)*(vterm_dc + half_swing*shape)
+let source[0] = 0
+alter @vsig[pwl] = source
 save v(pad) v(outp) v(outn) i(vddmacro) v(code0) v(code1) v(code2)
 tran 1p $&tend $&tsave 500p
 meas tran code0_v find v(code0) at=$&tpat
@@ -130,9 +181,11 @@ if code_committed ne 5
   echo ERROR: the loader did not commit code 101
 end
 
-* Waveforms for the post script
+* Waveforms and the pattern for the post script
 linearize v(pad) v(outp) v(outn) i(vddmacro)
 wrdata link_wave.txt v(pad) v(outp) v(outn) i(vddmacro)
+echo bit_time = $&tbit > link_pattern.txt
+echo start = $&tpat >> link_pattern.txt
+echo judged = $&njudged >> link_pattern.txt
+echo bits = $&bits >> link_pattern.txt
 .endc
-
-.end

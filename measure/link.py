@@ -8,47 +8,84 @@ import numpy
 
 from measure.waves import MeasureError, crossings, exit_status, read
 
-BITS = 40
-JUDGED = 32
-BIT_TIME = 400e-12
 MAX_DELAY = 200e-12
 
 
-def sent(bit):
-    """The pattern is 1010..., first bit 1."""
-    return 1 if bit % 2 == 0 else -1
+def read_pattern(path):
+    """Bit time, start time, judged count and bits of the pattern file that the deck writes."""
+    try:
+        with open(path) as handle:
+            lines = [line.split("=", 1) for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    fields = {}
+    for line in lines:
+        if len(line) != 2:
+            raise MeasureError(f"{path}: a line is not 'name = value'")
+        fields[line[0].strip()] = line[1].split()
+    try:
+        bit_time = float(fields["bit_time"][0])
+        start = float(fields["start"][0])
+        judged = int(float(fields["judged"][0]))
+        bits = [int(float(value)) for value in fields["bits"]]
+    except (KeyError, IndexError, ValueError):
+        raise MeasureError(f"{path}: needs bit_time, start, judged and bits") from None
+    if not bit_time > 0 or any(bit not in (0, 1) for bit in bits) or not 0 < judged <= len(bits):
+        raise MeasureError(f"{path}: the pattern is garbled")
+    return bit_time, start, judged, bits
 
 
-def judge(time, pad, outp, outn, vterm):
+def transitions(bits):
+    """Boundaries where the level changes, with their directions. The source rests low before and after."""
+    levels = [-1] + [2 * bit - 1 for bit in bits] + [-1]
+    return [(boundary, levels[boundary + 1]) for boundary in range(len(bits) + 1)
+            if levels[boundary + 1] != levels[boundary]]
+
+
+def judge(time, pad, outp, outn, vterm, bits, judged, bit_time):
     """Worst sign-corrected peak of the differential output over the judged bits, and the pad's swing.
 
-    Each bit is timed by its edge at the pad, and its output window is shifted by that bit's own
-    pad-to-output delay. A delay outside 0 to 200 ps turns the bit's figure negative, because an
+    Each bit's output window is the bit at the pad shifted by the pad-to-output delay of the last
+    edge at or before it. A delay outside 0 to 200 ps turns the bit's figure negative, because an
     inverted alternating output looks exactly like a true one a bit later.
     """
+    expected = transitions(bits)
     edges, directions = crossings(time, pad, vterm, 0.02)
-    if len(edges) != BITS:
-        raise MeasureError(f"the pad shows {len(edges)} edges, not {BITS}")
-    if any(direction != sent(bit) for bit, direction in enumerate(directions)):
-        raise MeasureError("the pad's edges do not follow the pattern 1010...")
+    if len(edges) != len(expected):
+        raise MeasureError(f"the pad shows {len(edges)} edges, not the pattern's {len(expected)}")
+    if any(direction != sent for direction, (_, sent) in zip(directions, expected)):
+        raise MeasureError("the pad's edges do not follow the pattern")
+    boundaries = numpy.array([boundary for boundary, _ in expected])
+    origin = numpy.mean(edges - boundaries * bit_time)
+    if numpy.max(numpy.abs(edges - origin - boundaries * bit_time)) > bit_time / 4:
+        raise MeasureError("the pad's edges are off the pattern's bit grid")
+    at_pad = origin + numpy.arange(len(bits) + 1) * bit_time
+    at_pad[boundaries] = edges
+
     differential = outp - outn
     out_edges, out_directions = crossings(time, differential, 0.0, 0.01)
-    first = BITS - JUDGED
-    ends = numpy.append(edges[1:], edges[-1] + BIT_TIME)
-    if ends[-1] + MAX_DELAY > time[-1]:
+    delays = {}
+    for edge, (boundary, direction) in zip(edges, expected):
+        later = out_edges[(out_edges >= edge) & (out_directions == direction)]
+        delays[boundary] = later[0] - edge if len(later) else numpy.inf
+
+    first = len(bits) - judged
+    if first < boundaries[0]:
+        raise MeasureError("a judged bit comes before the pattern's first edge")
+    if at_pad[-1] + MAX_DELAY > time[-1]:
         raise MeasureError("the run ends before the last judged bit has reached the output")
     worst, longest = numpy.inf, 0.0
-    for bit in range(first, BITS):
-        later = out_edges[(out_edges >= edges[bit]) & (out_directions == sent(bit))]
-        delay = later[0] - edges[bit] if len(later) else numpy.inf
-        shift = delay if delay <= MAX_DELAY else 0.0
-        inside = (time >= edges[bit] + shift) & (time <= ends[bit] + shift)
-        peak = numpy.max(sent(bit) * differential[inside])
+    for bit in range(first, len(bits)):
+        sent = 2 * bits[bit] - 1
+        delay = delays[boundaries[boundaries <= bit][-1]]
+        shift = delay if 0 <= delay <= MAX_DELAY else 0.0
+        inside = (time >= at_pad[bit] + shift) & (time <= at_pad[bit + 1] + shift)
+        peak = numpy.max(sent * differential[inside])
         worst = min(worst, peak if 0 <= delay <= MAX_DELAY else -abs(peak))
         longest = max(longest, delay)
-    span = (time >= edges[first]) & (time <= ends[-1])
+    span = (time >= at_pad[first]) & (time <= at_pad[-1])
     swing = numpy.max(pad[span]) - numpy.min(pad[span])
-    return float(worst), float(swing), float(longest), (edges[first], ends[-1])
+    return float(worst), float(swing), float(longest), (at_pad[first], at_pad[-1])
 
 
 def power(time, supply_current, vdd, ibias, window):
@@ -62,7 +99,9 @@ def power(time, supply_current, vdd, ibias, window):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "link_wave.txt"))
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    parser.add_argument("--file", default=os.path.join(folder, "link_wave.txt"))
+    parser.add_argument("--pattern", default=os.path.join(folder, "link_pattern.txt"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--vterm", type=float, default=os.environ.get("SIGNOFF_VTERM"))
     parser.add_argument("--ibias", type=float, default=os.environ.get("SIGNOFF_IBIAS"))
@@ -72,8 +111,11 @@ def main(argv=None):
         parser.error("--vdd, --vterm and --ibias (or SIGNOFF_VDD, _VTERM, _IBIAS) are needed")
 
     def measure():
+        bit_time, start, judged, bits = read_pattern(args.pattern)
         time, pad, outp, outn, current = read(args.file, "time", "v(pad)", "v(outp)", "v(outn)", "i(vddmacro)")
-        worst, swing, delay, window = judge(time, pad, outp, outn, args.vterm)
+        if time[0] > start:
+            raise MeasureError("the waveforms begin after the pattern")
+        worst, swing, delay, window = judge(time, pad, outp, outn, args.vterm, bits, judged, bit_time)
         print(f"worst_bit_mv = {worst * 1e3:.2f}")
         print(f"pad_pp_mv = {swing * 1e3:.2f}")
         print(f"delay_ps = {min(delay, time[-1] - time[0]) * 1e12:.1f}")

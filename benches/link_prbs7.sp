@@ -1,0 +1,10 @@
+faintpad link_prbs7: 2.5 Gb/s PRBS7 through a 3 mm bond, code loaded by fp_loader
+
+* Eight bits from all ones settle the receiver, then one whole period is judged
+.param prbs=7
+.param nbits=135
+.param njudged=127
+.include ../cells/faintpad.spice
+.include link.inc
+
+.end
