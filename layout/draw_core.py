@@ -496,16 +496,16 @@ def draw_bank():
 RX_SIZES = {
     "series_width": 4.0, "series_length": 0.5,
     "protect_width": 2.0, "protect_length": 0.13, "protect_fingers": 2,
-    "load_width": 1.0, "load_length": 4.0,
-    "pair_width": 16.0, "pair_length": 0.13, "pair_fingers": 8,
+    "load_width": 1.0, "load_length": 4.05,
+    "pair_width": 14.4, "pair_length": 0.13, "pair_fingers": 8,
     "cm_width": 0.5, "cm_length": 34.0,
-    "replica_width": 6.0, "replica_length": 0.13, "replica_fingers": 3,
-    "ref_width": 57.6, "ref_length": 0.5, "ref_fingers": 9,
+    "replica_width": 5.4, "replica_length": 0.13, "replica_fingers": 3,
+    "ref_width": 86.4, "ref_length": 0.3, "ref_fingers": 9,
     "shift_width": 8.0, "shift_length": 1.0, "shift_fingers": 2,
-    "bleed_width": 6.4, "bleed_length": 0.5, "bleed_fingers": 1,
+    "bleed_width": 9.6, "bleed_length": 0.3, "bleed_fingers": 1,
     "mim_side": 26.0,
     "decap_width": 20.0, "decap_length": 10.0,
-    "tail_width": 64.0, "tail_length": 0.5, "tail_fingers": 10, "tail_units": 5,
+    "tail_width": 96.0, "tail_length": 0.3, "tail_fingers": 10, "tail_units": 5,
 }
 RING = 0.6          # width of the substrate and guard rings
 CHUNK_GAP = 0.5     # diffusion gap between the pieces of one row
