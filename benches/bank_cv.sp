@@ -1,5 +1,5 @@
 * bank_cv: bank flatness at code 111, shunt capacitance of the pad node at every code
-.include ../cells/faintpad.spice
+.include ../cells/fp_macrowell.spice
 .option method=gear reltol=1e-4
 .param code=0 vbank=0 vcore=0
 
@@ -23,7 +23,7 @@ Rcode0 bit0 code0 1k
 Rcode1 bit1 code1 1k
 Rcode2 bit2 code2 1k
 Ibias 0 ibias {ibias}
-xdut pad vterm ibias outp outn code0 code1 code2 vdd 0 faintpad
+xdut pad vterm ibias outp outn code0 code1 code2 vdd 0 fp_macrowell
 
 * Next stage on its own supply, so the receiver input sees its real Miller load
 Vdd_load vdd_load 0 {vdd}

@@ -36,7 +36,7 @@ vddmacro vdd 0 {vdd}
 vground vss 0 0
 vterm vterm 0 {vterm}
 iibias 0 ibias {ibias}
-xdut pad vterm ibias outp outn code0 code1 code2 vdd vss faintpad
+xdut pad vterm ibias outp outn code0 code1 code2 vdd vss fp_macrowell
 
 * Next stage on its own supply and bias
 vddload vdd_load 0 {vdd}

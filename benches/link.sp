@@ -3,7 +3,7 @@ faintpad link: 2.5 Gb/s alternating pattern through a 3 mm bond, code loaded by 
 .param prbs=0
 .param nbits=40
 .param njudged=32
-.include ../cells/faintpad.spice
+.include ../cells/fp_macrowell.spice
 .include link.inc
 
 .end

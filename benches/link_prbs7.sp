@@ -4,7 +4,7 @@ faintpad link_prbs7: 2.5 Gb/s PRBS7 through a 3 mm bond, code loaded by fp_loade
 .param prbs=7
 .param nbits=135
 .param njudged=127
-.include ../cells/faintpad.spice
+.include ../cells/fp_macrowell.spice
 .include link.inc
 
 .end

@@ -31,7 +31,6 @@ Rcode0 bit0 code0 1k
 Rcode1 bit1 code1 1k
 Rcode2 bit2 code2 1k
 
-xdut pad vterm ibias outp outn code0 code1 code2 vdd 0 faintpad
 
 * next CML stage and its wiring
 xload outp outn loadp loadn ibias_load vdd_load 0 bias_load bias_load fp_rx

@@ -1,6 +1,6 @@
 faintpad rx_noise: noise of the whole macro as received, referred to the pad
 
-.include ../cells/faintpad.spice
+.include ../cells/fp_macrowell.spice
 .option reltol=1e-4
 
 * The solver stays ngspice's default (Sparse), because KLU breaks .noise.
@@ -20,7 +20,7 @@ Rbond bond pad 1.178 noisy=0
 Vdd vdd 0 {vdd}
 Vterm vterm 0 {vterm}
 Ibias 0 ibias {ibias}
-xdut pad vterm ibias outp outn code0 code1 code2 vdd 0 faintpad
+xdut pad vterm ibias outp outn code0 code1 code2 vdd 0 fp_macrowell
 
 * Code 101 through 1 kohm
 Vcode0 bit0 0 {vdd}

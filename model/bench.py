@@ -27,10 +27,13 @@ def bond_resistance(inductance):
     return 2 * math.pi * FREQUENCY * inductance / QUALITY
 
 
+MACRO = "xdut pad vterm ibias outp outn code0 code1 code2 vdd 0 fp_macrowell"
+
+
 def transistor_peaks(folder, header, netlist, millimetres, vterm):
     """Peak and dynamic peak of every code through one bond length, from the same deck as the trim benches."""
     deck = deck_head(f"model bench: reflected step through a {millimetres} mm bond at every code", header, netlist)
-    deck += f".param bond_mm={millimetres}\n.include {ROOT / 'benches' / 'reflect_sweep.inc'}\n.end\n"
+    deck += f".param bond_mm={millimetres}\n{MACRO}\n.include {ROOT / 'benches' / 'reflect_sweep.inc'}\n.end\n"
     run_ngspice(folder, deck)
     return [step_file(folder / f"step_code{code}.txt", vterm) for code in range(CODES)]
 

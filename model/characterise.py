@@ -28,9 +28,9 @@ def signoff_environment():
 
 
 def wrappers():
-    """The levels above the listed cells, without their includes, because $SIGNOFF_NETLIST holds the cells."""
+    """The level above the listed cells, without its includes, because $SIGNOFF_NETLIST holds the cells."""
     text = []
-    for name in ("fp_corewell.spice", "faintpad.spice"):
+    for name in ("fp_macrowell.spice",):
         lines = (CELLS / name).read_text().splitlines()
         text += [line for line in lines if not line.lower().startswith(".include")]
     return "\n".join(text) + "\n"
@@ -110,7 +110,7 @@ Vcode2 bit2 0 {vdd*floor(code/4)}
 Rcode0 bit0 code0 1k
 Rcode1 bit1 code1 1k
 Rcode2 bit2 code2 1k
-xdut pad vterm ibias outp outn code0 code1 code2 vdd 0 faintpad
+xdut pad vterm ibias outp outn code0 code1 code2 vdd 0 fp_macrowell
 
 * Next CML stage on its own supply, so the receiver input sees its Miller load
 Vdd_load vdd_load 0 {vdd}
