@@ -30,7 +30,7 @@ def junction(wrapper):
     return float(area.group(1)), float(perimeter.group(1))
 
 
-@pytest.mark.parametrize("cell, wrapper", [("fp_pad", "fp_padwell"), ("fp_core", "fp_corewell")])
+@pytest.mark.parametrize("cell, wrapper", [("fp_pad", "fp_padwell"), ("fp_core", "fp_corewell"), ("faintpad", "fp_macrowell")])
 def test_wrapper_junction_is_the_drawn_well(cell, wrapper):
     area, perimeter = drawn(cell)
     assert junction(wrapper) == pytest.approx((area, perimeter), abs=0.01)
