@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-DRAWN := fp_pad fp_refpad fp_clamps fp_term fp_bank fp_core
+DRAWN := fp_pad fp_refpad fp_kitpad fp_clamps fp_term fp_bank fp_core
 GDS := $(DRAWN:%=build/gds/%.gds)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

@@ -112,6 +112,10 @@ def square(cell, layer, x, y, size):
 
 
 # fp_term
+TERM_BUS_BOTTOM = -2.4
+TERM_STACK = (7.0, 15.0)
+
+
 def draw_term():
     """Four 4 um rppd bars side by side, pad side at the bottom, vterm at the top."""
     cell = layout.create_cell("fp_term")
@@ -122,7 +126,13 @@ def draw_term():
         place(cell, bar, x, 0)
         box(cell, METAL1, x + 0.02, -1.2, x + 3.98, -0.13)
         box(cell, METAL1, x + 0.02, 2.945, x + 3.98, 4.2)
+        cuts(cell, VIA1, 0.19, 0.48, x + 0.07, -1.15, x + 3.93, -0.18)
     box(cell, METAL1, 0.02, -1.2, 3 * pitch + 3.98, -0.7)
+
+    # Pad side on Metal2 under a stack to TopMetal1
+    # Metal2 carries 2 mA/um and Via1 0.4 mA per cut, so the 4 mA peak needs a 2 um bus and ten cuts.
+    box(cell, METAL2, 0.02, TERM_BUS_BOTTOM, 3 * pitch + 3.98, -0.13)
+    via_stack(cell, TERM_STACK[0], TERM_BUS_BOTTOM, TERM_STACK[1], -0.13, METAL2, TOPMETAL1)
     box(cell, METAL1, 0.02, 3.7, 3 * pitch + 3.98, 4.2)
     label(cell, METAL1, "pad", 1.0, -0.95)
     label(cell, METAL1, "vterm", 1.0, 3.95)
@@ -133,48 +143,77 @@ def draw_term():
 
 
 # fp_clamps
-def draw_clamps():
-    """Grounded-gate NMOS and gate-tied PMOS, four 4 um fingers each.
+CLAMP_PLATE = 8.0      # pad-side landing over each clamp, as wide as its two 4 um drain strips together
+RING_GAP = 0.7         # device Activ to the ring's inner edge
+RING_WIDTH = 0.5
+PMOS_AT = 9.0          # PMOS clamp origin; its ring sits over 4 um from the NMOS ring
 
-    The drains are the two inner strips of each device, so the pad sees two minimum drains per clamp.
+
+def draw_ring(cell, left, bottom, right, top, plus):
+    """A closed tap ring of Activ with contacts and Metal1, P+ for the substrate or N+ for a well."""
+    width = RING_WIDTH
+    sides = [(left, bottom, right, bottom + width), (left, top - width, right, top),
+             (left, bottom, left + width, top), (right - width, bottom, right, top)]
+    for x0, y0, x1, y1 in sides:
+        box(cell, ACTIV, x0, y0, x1, y1)
+        box(cell, METAL1, x0, y0, x1, y1)
+        if plus:
+            box(cell, PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    for x0, y0, x1, y1 in sides[:2]:
+        cuts(cell, CONT, 0.16, 0.36, x0 + width + 0.07, y0 + 0.07, x1 - width - 0.07, y1 - 0.07)
+    for x0, y0, x1, y1 in sides[2:]:
+        cuts(cell, CONT, 0.16, 0.36, x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+
+
+def draw_clamps():
+    """Grounded-gate NMOS in a P+ ring to vss and gate-tied PMOS in an N+ ring to vdd, four 4 um fingers each.
+
+    The drains are the two inner strips of each device. Each clamp gets its own 8 um square stack from
+    Metal2 to TopMetal1 over it, reached from the drain strips by a full column of Via1 on each.
     """
     cell = layout.create_cell("fp_clamps")
     nmos = pcell("nmos", w="16u", l="0.13u", ng="4")
     pmos = pcell("pmos", w="16u", l="0.13u", ng="4")
     sources = (0.07, 1.09, 2.11)
     drains = (0.58, 1.60)
+    device_right, device_top = 2.34, 4.0
+    centre_x, centre_y = device_right / 2, device_top / 2
+    ring_left = -RING_GAP - RING_WIDTH
+    ring_bottom = -1.2 - RING_WIDTH
+    ring_right = device_right + RING_GAP + RING_WIDTH
+    ring_top = device_top + RING_GAP + RING_WIDTH
 
-    for device, x0, rail in ((nmos, 0.0, "vss"), (pmos, 6.0, "vdd")):
+    for device, x0, rail, plus in ((nmos, 0.0, "vss", True), (pmos, PMOS_AT, "vdd", False)):
         place(cell, device, x0, 0)
 
         # gates strapped below the fingers, contacted under the middle source
         box(cell, GATPOLY, x0 + 0.34, -0.5, x0 + 2.0, -0.18)
         box(cell, CONT, x0 + 1.09, -0.42, x0 + 1.25, -0.26)
 
-        # sources and gate to the rail
+        # sources and gate down to the ring
         for x in sources:
-            box(cell, METAL1, x0 + x, -1.2, x0 + x + 0.16, 0.0)
-        box(cell, METAL1, x0 - 1.5, -1.6, x0 + 2.34, -1.0)
+            box(cell, METAL1, x0 + x, ring_bottom + RING_WIDTH, x0 + x + 0.16, 0.0)
 
-        # drains to the pad strap on Metal2
+        # ring, with the well round the N+ one
+        draw_ring(cell, x0 + ring_left, ring_bottom, x0 + ring_right, ring_top, plus)
+        if not plus:
+            box(cell, NWELL, x0 + ring_left - 0.31, ring_bottom - 0.31, x0 + ring_right + 0.31, ring_top + 0.31)
+        label(cell, METAL1, rail, x0 + ring_left + RING_WIDTH / 2, centre_y)
+
+        # drain strips widened for a full Via1 column each
         for x in drains:
-            box(cell, METAL1, x0 + x - 0.065, 4.0, x0 + x + 0.225, 5.0)
-            box(cell, VIA1, x0 + x - 0.015, 4.6, x0 + x + 0.175, 4.79)
-        box(cell, METAL2, x0 + 0.4, 4.45, x0 + 1.95, 4.95)
+            box(cell, METAL1, x0 + x - 0.065, 0.0, x0 + x + 0.225, device_top)
+            cuts(cell, VIA1, 0.19, 0.41, x0 + x - 0.015, 0.05, x0 + x + 0.175, device_top - 0.05)
 
-    # pad strap joining both clamps
-    box(cell, METAL2, 0.4, 4.45, 7.95, 4.95)
-    label(cell, METAL2, "pad", 4.0, 4.7)
+        # pad-side stack over the device
+        half = CLAMP_PLATE / 2
+        via_stack(cell, x0 + centre_x - half, centre_y - half, x0 + centre_x + half, centre_y + half,
+                  METAL2, TOPMETAL1)
 
-    # substrate tie beside the NMOS, well tie beside the PMOS
-    place(cell, pcell("ptap1", w="1u", l="4u"), -1.5, 0)
-    box(cell, METAL1, -1.42, -1.6, -0.58, 0.2)
-    label(cell, METAL1, "vss", -1.0, -1.3)
-    place(cell, pcell("ntap1", w="1u", l="4u"), 9.0, 0)
-    box(cell, NWELL, 5.69, -0.31, 10.24, 4.31)
-    box(cell, METAL1, 6.0 - 1.5, -1.6, 9.92, -1.0)
-    box(cell, METAL1, 9.08, -1.6, 9.92, 0.2)
-    label(cell, METAL1, "vdd", 9.5, -1.3)
+    # both stacks joined on TopMetal1
+    half = CLAMP_PLATE / 2
+    box(cell, TOPMETAL1, centre_x - half, centre_y - half, PMOS_AT + centre_x + half, centre_y + half)
+    label(cell, TOPMETAL1, "pad", PMOS_AT / 2 + centre_x, centre_y)
     return cell
 
 
@@ -321,6 +360,16 @@ def draw_refpad():
     return cell
 
 
+# fp_kitpad
+def draw_kitpad():
+    """The kit's own bondpad PCell at its defaults, square and as large as our plates, beside a substrate tie."""
+    cell = layout.create_cell("fp_kitpad")
+    place(cell, pcell("bondpad", shape="square", diameter=f"{2 * PLATE}u"), 0, 0)
+    label(cell, TOPMETAL2, "pad", 0.0, 0.0)
+    substrate_tie(cell, -42.5, -0.5)
+    return cell
+
+
 def stack_nets(cell):
     """Nets formed by the pad stack, joined through its vias. The tie's Metal1 is left out."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -332,7 +381,9 @@ def stack_nets(cell):
     l2n.extract_netlist()
     plate = db.Box(um(-PLATE), um(-PLATE), um(PLATE), um(PLATE))
     count = 0
-    for net in l2n.netlist().circuit_by_name(cell.name).each_net():
+    # The netlist is flat, and its one circuit need not carry the cell's name.
+    circuit = next(l2n.netlist().each_circuit_top_down())
+    for net in circuit.each_net():
         touches = any(not l2n.shapes_of_net(net, layer, True).interacting(db.Region(plate)).is_empty()
                       for layer in layers)
         if touches:
@@ -361,6 +412,7 @@ def draw_bank():
     pitch = 14.0
     row_left = 15.0
     row_right = row_left + 6 * pitch + plate
+    strap_right = row_right + pitch
     vss_strap = (-2.6, -1.0)
     vdd_rail = (12.3, 13.1)
     switch_y = 0.6
@@ -371,10 +423,10 @@ def draw_bank():
     # The switches return the whole pad current through vss, so it is a strap of Metal1 to
     # Metal4 below the plates rather than a rail under them.
     for layer in (METAL1, METAL2, METAL3, METAL4):
-        box(cell, layer, 0.0, vss_strap[0], row_right, vss_strap[1])
+        box(cell, layer, 0.0, vss_strap[0], strap_right, vss_strap[1])
     for layer in (VIA1, VIA2, VIA3):
         for row in (vss_strap[0] + 0.3, vss_strap[1] - 0.49):
-            for index in range(int((row_right - 0.6) / 0.8)):
+            for index in range(int((strap_right - 0.6) / 0.8)):
                 x = 0.3 + 0.8 * index
                 box(cell, layer, x, row, x + 0.19, row + 0.19)
     box(cell, METAL1, 0.0, vdd_rail[0], row_right, vdd_rail[1])
@@ -481,6 +533,16 @@ def draw_bank():
         if index < len(bits) - 1:
             box(cell, TOPMETAL1, x + 12.27, 4.6, x + pitch + 0.93, 8.6)
 
+    # Dummy units at both ends
+    # Only the MIM is repeated, with both plates on the vss strap, so the end units' plates see the
+    # same neighbours as the others and the dummies add nothing to the pad.
+    for x in (row_left - pitch, row_left + 7 * pitch):
+        place(cell, unit_cap, x + 0.6, 0.6)
+        box(cell, METAL5, x + 4.6, vss_strap[0], x + 8.6, 0.0)
+        box(cell, TOPMETAL1, x + 4.6, vss_strap[0], x + 8.6, 1.5)
+        cuts(cell, VIA4, 0.19, 0.5, x + 4.7, vss_strap[0] + 0.1, x + 8.5, vss_strap[1] - 0.1)
+        cuts(cell, TOPVIA1, 0.42, 0.84, x + 5.05, vss_strap[0] + 0.45, x + 8.15, -0.45)
+
     label(cell, TOPMETAL1, "pad", row_left + 3 * pitch + 6.6, 6.6)
     return cell
 
@@ -489,12 +551,12 @@ def draw_bank():
 # Routed core
 # Coordinates are the pad's, with the centre of the opening at the origin.
 BANK_AT = (-63.6, -57.2)      # middle unit under the pad, every Activ 14 um below the opening
-CLAMPS_AT = (44.0, -4.7)      # pad strap level with the pad's lead
-TERM_AT = (46.0, 2.7)
+CLAMPS_AT = (43.7, -2.0)      # clamp stacks level with the pad's lead, the NMOS ring 12.5 um from the opening
+TERM_AT = (46.0, 7.4)
 LEFT_VSS = (-72.5, -71.5)     # supply verticals on Metal2 beside the bank's left end
 LEFT_VDD = (-70.0, -69.0)
-RIGHT_VDD = (56.0, 57.0)
-RIGHT_VSS = (58.0, 59.0)
+RIGHT_VDD = (60.0, 61.0)
+RIGHT_VSS = (62.0, 63.0)
 CORE_LEFT = -75.0
 METAL_STACK = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
 VIA_STACK = [(VIA1, 0.19, 0.5, 0.1), (VIA2, 0.19, 0.5, 0.1), (VIA3, 0.19, 0.5, 0.1),
@@ -524,12 +586,11 @@ def draw_core(pad, clamps, term, bank):
     # Pad node
     # The pad's TopMetal1 plate runs straight down onto the middle unit's top plate.
     box(cell, TOPMETAL1, -4.0, -50.0, 4.0, -32.1)
-    # The lead's TopMetal1 goes on to a stack down to the clamps' Metal2 strap, which climbs to the termination.
-    box(cell, TOPMETAL1, 40.0, -1.5, 43.0, 1.5)
-    via_stack(cell, 40.6, -1.5, 43.0, 1.5, METAL2, TOPMETAL1)
-    box(cell, METAL2, 43.0, -0.25, 44.6, 0.25)
-    box(cell, METAL2, 47.0, -0.25, 47.5, 2.0)
-    box(cell, VIA1, 47.155, 1.655, 47.345, 1.845)
+    # The lead's TopMetal1 runs on over both clamp stacks and up onto the termination's stack.
+    clamps_x, clamps_y = CLAMPS_AT
+    box(cell, TOPMETAL1, 40.0, -5.0, clamps_x - 2.0, 5.0)
+    term_x, term_y = TERM_AT
+    box(cell, TOPMETAL1, term_x + TERM_STACK[0], clamps_y + 5.0, term_x + TERM_STACK[1], term_y - 1.0)
     label(cell, TOPMETAL2, "pad", 39.1, 0.0)
 
     # Left supplies: pad bias and the bank's left end
@@ -551,16 +612,19 @@ def draw_core(pad, clamps, term, bank):
     box(cell, METAL2, RIGHT_VSS[0], bank_y - 2.6, RIGHT_VSS[1], -8.4)
     for metal in (METAL1, METAL2):
         box(cell, metal, bank_right - 0.5, bank_y - 2.6, RIGHT_VSS[1], bank_y - 1.0)
-    box(cell, METAL2, RIGHT_VDD[0], bank_y + 12.3, RIGHT_VDD[1], -5.7)
+    box(cell, METAL2, RIGHT_VDD[0], bank_y + 12.3, RIGHT_VDD[1], -5.4)
     box(cell, METAL1, bank_right - 0.5, bank_y + 12.3, RIGHT_VDD[1], bank_y + 13.1)
     cuts(cell, VIA1, 0.19, 0.5, RIGHT_VDD[0] + 0.1, bank_y + 12.4, RIGHT_VDD[1] - 0.1, bank_y + 13.0)
-    clamps_x, clamps_y = CLAMPS_AT
-    box(cell, METAL1, clamps_x + 9.5, clamps_y - 1.6, RIGHT_VDD[1], clamps_y - 1.0)
-    cuts(cell, VIA1, 0.19, 0.5, RIGHT_VDD[0] + 0.1, clamps_y - 1.5, RIGHT_VDD[1] - 0.1, clamps_y - 1.1)
-    box(cell, METAL1, clamps_x - 1.42, -9.0, clamps_x - 0.58, clamps_y - 1.0)
-    box(cell, METAL1, clamps_x - 1.42, -9.0, RIGHT_VSS[1], -8.4)
+    # Rings: vss from the P+ ring's bottom, vdd from the N+ ring's bottom, and the termination's tie onto the P+ ring
+    ring_bottom = clamps_y - 1.7
+    vdd_x = clamps_x + PMOS_AT - 0.5
+    box(cell, METAL1, vdd_x, -6.0, vdd_x + 1.0, ring_bottom + 0.5)
+    box(cell, METAL1, vdd_x, -6.0, RIGHT_VDD[1], -5.4)
+    cuts(cell, VIA1, 0.19, 0.5, RIGHT_VDD[0] + 0.1, -5.9, RIGHT_VDD[1] - 0.1, -5.5)
+    box(cell, METAL1, clamps_x - 0.5, -9.0, clamps_x + 0.5, ring_bottom + 0.5)
+    box(cell, METAL1, clamps_x - 0.5, -9.0, RIGHT_VSS[1], -8.4)
     cuts(cell, VIA1, 0.19, 0.5, RIGHT_VSS[0] + 0.1, -8.9, RIGHT_VSS[1] - 0.1, -8.5)
-    box(cell, METAL1, clamps_x - 1.42, clamps_y + 3.5, clamps_x - 0.58, TERM_AT[1] + 0.6)
+    box(cell, METAL1, term_x - 2.92, clamps_y + 4.7, term_x - 2.08, term_y + 0.6)
 
     # Code inputs from the core's left edge on Metal3, over the supply verticals, down to the bank's Metal2 pins
     for name, y in (("code0", 4.0), ("code1", 4.7), ("code2", 5.4)):
@@ -579,6 +643,7 @@ clamps = draw_clamps()
 bank = draw_bank()
 pad = draw_pad()
 refpad = draw_refpad()
+kitpad = draw_kitpad()
 core = draw_core(pad, clamps, term, bank)
 
 area, perimeter = well_size(pad)
@@ -587,13 +652,17 @@ nets = stack_nets(refpad)
 print(f"fp_refpad stack_nets = {nets}")
 if nets != 1:
     fail("fp_refpad: the stack is not one net")
+nets = stack_nets(kitpad)
+print(f"fp_kitpad stack_nets = {nets}")
+if nets != 1:
+    fail("fp_kitpad: the stack is not one net")
 area, perimeter = well_size(core)
 print(f"fp_core nwell_area_um2 = {area:.2f} nwell_perimeter_um = {perimeter:.2f}")
-for drawn in (pad, refpad, core):
+for drawn in (pad, refpad, kitpad, core):
     clearance = tie_clearance(drawn)
     print(f"{drawn.name} tie_clearance_um = {clearance:.2f}")
     if clearance < 11.2:
         fail(f"{drawn.name}: an Activ lies within 11.2 um of the opening (Pad.d1R)")
 
-for drawn in (term, clamps, bank, pad, refpad, core):
+for drawn in (term, clamps, bank, pad, refpad, kitpad, core):
     write(drawn)
