@@ -49,7 +49,7 @@ build/gds/draw_core.log: layout/draw_core.py
 	cat $@
 
 build/gds/rules.txt: build/gds/draw_core.log layout/measure_rules.py $(VENV)/.done
-	$(VENV)/bin/python layout/measure_rules.py $(GDS) > $@.tmp || { cat $@.tmp; exit 1; }
+	$(VENV)/bin/python layout/measure_rules.py --paths build/gds/paths.txt $(GDS) > $@.tmp || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
 	cat $@
 

@@ -7,7 +7,8 @@ XC pad bottom cap_cmim w=12u l=12u
 
 * Switch, two 7 um fingers sharing one drain, so the bottom plate sees a single 0.38 um drain strip.
 * 14 um holds R_on x C_unit to about 12 ps at the slow corner (15 ps with the wiring's resistance)
-* against 25 ps. Its off-state load of 8.4 fF is most of what a unit adds to the pad at code 000.
+* against 25 ps. Extracted, an off unit's bottom plate carries 18.4 to 18.7 fF at 1.2 V and 1.25 GHz (tt):
+* the switch's drain, the pull-up and the via stack between them, with 1.1 to 1.3 fF of it to the pad itself.
 XMs bottom enable vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.66p pd=14.76u as=4.76p ps=29.36u
 
 * Off-state pull-up, narrow and long
@@ -36,6 +37,8 @@ XMn2b enable2 code2_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.3
 XMp2b enable2 code2_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u
 
 * Units, in row order
+* A dummy MIM sits at each end of the row with both plates on vss. LVS drops it as a shorted device,
+* so it has no line here.
 xunit2a pad enable2 vdd vss fp_bank_unit
 xunit1a pad enable1 vdd vss fp_bank_unit
 xunit2b pad enable2 vdd vss fp_bank_unit

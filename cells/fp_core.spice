@@ -33,6 +33,7 @@ XMn2b enable2 code2_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p pd=2.68u as=0.3
 XMp2b enable2 code2_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p pd=4.68u as=0.68p ps=4.68u
 
 * Bank units in row order 2-1-2-0-2-1-2: MIM, bottom-plate switch, off-state pull-up
+* The dummy MIMs at both ends of the row have both plates on vss, and LVS drops them as shorted.
 XC1 pad bottom1 cap_cmim w=12u l=12u
 XMs1 bottom1 enable2 vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.66p pd=14.76u as=4.76p ps=29.36u
 XMpu1 bottom1 enable2 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.1005p pd=1.34u as=0.1005p ps=1.34u

@@ -637,6 +637,32 @@ def draw_core(pad, clamps, term, bank):
     return cell
 
 
+def write_checks():
+    """The pad paths and clamp rings for layout/measure_rules.py, in each cell's own um."""
+    clamps_x, clamps_y = CLAMPS_AT
+    term_x, term_y = TERM_AT
+    devices = {"nmos_clamp": (0.0, 0.0, 2.34, 4.0), "pmos_clamp": (PMOS_AT, 0.0, PMOS_AT + 2.34, 4.0)}
+    window = "32.1,-10,70,14"
+    lead = f"32.1,{-LEAD_HALF},{LEAD_END},{LEAD_HALF}"
+
+    def moved(area, x, y):
+        left, bottom, right, top = area
+        return f"{left + x:g},{bottom + y:g},{right + x:g},{top + y:g}"
+
+    lines = []
+    for name, kind in (("nmos_clamp", "p"), ("pmos_clamp", "n")):
+        lines.append(f"ring cell=fp_clamps name={name} kind={kind} device={moved(devices[name], 0, 0)}")
+        lines.append(f"ring cell=fp_core name={name} kind={kind} device={moved(devices[name], clamps_x, clamps_y)}")
+        lines.append(f"path cell=fp_core name=pad_to_{name} kind=clamp start_layer=TopMetal1 start={lead} "
+                     f"land=Metal2 end={moved(devices[name], clamps_x, clamps_y)} window={window}")
+    heads = (0.02, -1.2, 3 * 6.0 + 3.98, -0.13)
+    lines.append(f"path cell=fp_core name=pad_to_termination kind=termination start_layer=TopMetal1 start={lead} "
+                 f"land=Metal2 end={moved(heads, term_x, term_y)} window={window}")
+    os.makedirs(OUT, exist_ok=True)
+    with open(os.path.join(OUT, "paths.txt"), "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
 # klayout -r runs this file as a script, not as __main__
 term = draw_term()
 clamps = draw_clamps()
@@ -666,3 +692,4 @@ for drawn in (pad, refpad, kitpad, core):
 
 for drawn in (term, clamps, bank, pad, refpad, kitpad, core):
     write(drawn)
+write_checks()

@@ -1,4 +1,4 @@
-"""Our own measurement of two kit rules on a GDS: LU.b and the spacing beside wide metal lines."""
+"""Our own measurement on a GDS: LU.b, the spacing beside wide metal lines, the pad's paths and the clamps' rings."""
 
 import argparse
 import sys
@@ -6,6 +6,7 @@ import sys
 import klayout.db as db
 
 ACTIV = (1, 0)
+CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
@@ -31,6 +32,24 @@ WIDE_RULES = [
 
 # spaces are looked for up to this far past the rule, so the least space found is a figure, not a flag
 SEARCH_UM = 2.0
+
+
+# Pad paths: the metal stack from the bottom, each via joining the metal at its index to the one above
+STACK = [("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Metal4", (50, 0)),
+         ("Metal5", (67, 0)), ("TopMetal1", (126, 0)), ("TopMetal2", (134, 0))]
+VIAS = [("Via1", (19, 0)), ("Via2", (29, 0)), ("Via3", (49, 0)), ("Via4", (66, 0)),
+        ("TopVia1", (125, 0)), ("TopVia2", (133, 0))]
+
+# Largest DC current in the kit's process specification, section Maximum Current Densities
+# (11 years at 105 C), for lines wider than its narrow-line limits: mA per um of width and mA per cut
+LINE_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
+                  "TopMetal1": 15.0, "TopMetal2": 16.0}
+CUT_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+
+# A clamp has two 4 um drain strips, so its path is 8 um wide and lands on at least one cut per 0.5 um of drain.
+CLAMP_WIDTH_UM = 8.0
+CLAMP_LANDING_CUTS = 16
+TERMINATION_PEAK_MA = 4.0
 
 
 class RuleError(Exception):
@@ -108,7 +127,212 @@ def wide_spacing(layout, cell, name, wider, run, rule):
     return least
 
 
-def measure(path, cell_name=None):
+def parse_box(text, where):
+    try:
+        values = [float(value) for value in text.split(",")]
+    except ValueError:
+        raise RuleError(f"{where}: {text!r} is not a box") from None
+    if len(values) != 4 or values[0] >= values[2] or values[1] >= values[3]:
+        raise RuleError(f"{where}: {text!r} is not a box left,bottom,right,top")
+    return values
+
+
+def read_checks(path):
+    """Paths and rings from the file that the layout script writes, one per line: `path key=value ...` or `ring ...`."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise RuleError(f"{path}: {error}") from None
+    needed = {"path": {"cell", "name", "kind", "start_layer", "start", "land", "end", "window"},
+              "ring": {"cell", "name", "kind", "device"}}
+    checks = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        words = line.split()
+        if words[0] not in needed:
+            raise RuleError(f"{where}: unknown entry {words[0]!r}")
+        try:
+            fields = dict(word.split("=", 1) for word in words[1:])
+        except ValueError:
+            raise RuleError(f"{where}: expected key=value words") from None
+        if set(fields) != needed[words[0]]:
+            raise RuleError(f"{where}: {words[0]} needs exactly {sorted(needed[words[0]])}")
+        for key in ("start", "end", "window", "device"):
+            if key in fields:
+                fields[key] = parse_box(fields[key], where)
+        kinds = {"path": ("clamp", "termination"), "ring": ("p", "n")}[words[0]]
+        if fields["kind"] not in kinds:
+            raise RuleError(f"{where}: kind must be one of {kinds}")
+        if words[0] == "path":
+            names = [name for name, _ in STACK]
+            if fields["start_layer"] not in names or fields["land"] not in names:
+                raise RuleError(f"{where}: start_layer and land must be metals")
+            if names.index(fields["land"]) > names.index(fields["start_layer"]):
+                raise RuleError(f"{where}: the landing metal lies above the start")
+        checks.append((words[0], fields))
+    if not checks:
+        raise RuleError(f"{path}: no path or ring")
+    return checks
+
+
+def dbox(layout, values):
+    return db.Region(db.Box(*[int(round(value / layout.dbu)) for value in values]))
+
+
+def opened(metal, width, dbu):
+    """The parts of a metal at least `width` um wide in every direction."""
+    half = int(round(width / 2 / dbu)) - 1
+    if half <= 0:
+        return metal.dup()
+    return metal.sized(-half).sized(half) & metal
+
+
+def path_component(layout, cell, check, widths):
+    """Metal of the path on each layer with every layer opened to its width, flooded from the start through vias.
+
+    Returns the component by layer name and whether its landing metal reaches the end box.
+    """
+    window = dbox(layout, check["window"])
+    top = [name for name, _ in STACK].index(check["start_layer"])
+    metals = {name: opened(region(layout, cell, layer) & window, widths[name], layout.dbu)
+              for name, layer in STACK[:top + 1]}
+    cuts = []
+    for index in range(top):
+        name, layer = VIAS[index]
+        lower, upper = STACK[index][0], STACK[index + 1][0]
+        cuts.append((lower, upper, (region(layout, cell, layer) & window).inside(metals[lower]).inside(metals[upper])))
+    component = {name: db.Region() for name in metals}
+    component[check["start_layer"]] = metals[check["start_layer"]].interacting(dbox(layout, check["start"]))
+    size = -1
+    while size != sum(part.count() for part in component.values()):
+        size = sum(part.count() for part in component.values())
+        for lower, upper, joins in cuts:
+            component[upper] = component[upper] + metals[upper].interacting(joins.interacting(component[lower]))
+            component[lower] = component[lower] + metals[lower].interacting(joins.interacting(component[upper]))
+            component[upper].merge()
+            component[lower].merge()
+    reached = not component[check["land"]].interacting(dbox(layout, check["end"])).is_empty()
+    return component, reached
+
+
+def bottleneck(layout, cell, check, per_unit):
+    """Largest scale s at which the path still connects with each layer opened to s * per_unit[layer] um."""
+    low, high = 0.0, 100.0
+    if not path_component(layout, cell, check, {name: low for name in per_unit})[1]:
+        return 0.0
+    while high - low > 0.005:
+        middle = (low + high) / 2
+        if path_component(layout, cell, check, {name: middle * per_unit[name] for name in per_unit})[1]:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def path_cuts(layout, cell, check, component):
+    """Cuts on each via layer on the way from the landing metal over the end box up to the start layer,
+    and the landing cuts from that metal down into the end box.
+
+    Branches of the component that lead elsewhere (the other clamp's stack) are left out.
+    """
+    names = [name for name, _ in STACK]
+    end = dbox(layout, check["end"])
+    land = names.index(check["land"])
+    counts = {}
+    chain = component[names[land]].interacting(end)
+    for index in range(land, names.index(check["start_layer"])):
+        name, layer = VIAS[index]
+        joins = region(layout, cell, layer).inside(chain)
+        above = component[names[index + 1]].interacting(joins)
+        joins = joins.interacting(above)
+        counts[name] = joins.count()
+        chain = above
+    if land > 0:
+        name, layer = VIAS[land - 1]
+        below = region(layout, cell, STACK[land - 1][1])
+        landing = region(layout, cell, layer).inside(end).inside(component[names[land]]).interacting(below)
+        counts[name] = landing.count()
+    return counts
+
+
+def measure_path(layout, cell, check):
+    """Narrowest width, current by the kit's figures and cuts of one path, as (text, held) lines."""
+    names = [name for name, _ in STACK]
+    label = check["name"]
+    width = bottleneck(layout, cell, check, {name: 1.0 for name in names})
+    current = bottleneck(layout, cell, check, {name: 1.0 / LINE_MA_PER_UM[name] for name in names})
+    if check["kind"] == "clamp":
+        widths = {name: min(width, CLAMP_WIDTH_UM) for name in names}
+    else:
+        widths = {name: min(current, TERMINATION_PEAK_MA) / LINE_MA_PER_UM[name] for name in names}
+    component, reached = path_component(layout, cell, check, widths)
+    counts = path_cuts(layout, cell, check, component) if reached and width > 0 else {}
+    shown = ", ".join(f"{name} {count}" for name, count in counts.items()) or "none"
+    lines = []
+    if check["kind"] == "clamp":
+        lines.append((f"path {label}: narrowest metal {width:.2f} um (at least {CLAMP_WIDTH_UM:g} um)",
+                      width >= CLAMP_WIDTH_UM - 0.01))
+        landing = counts.get(VIAS[0][0], 0)
+        fewest = min(counts.values(), default=0)
+        lines.append((f"path {label}: cuts {shown} (landing at least {CLAMP_LANDING_CUTS}, "
+                      f"no via layer fewer than the landing)",
+                      bool(counts) and landing >= CLAMP_LANDING_CUTS and fewest >= landing))
+    else:
+        lines.append((f"path {label}: narrowest metal {width:.2f} um, carries {current:.2f} mA by the kit's "
+                      f"line figures (at least {TERMINATION_PEAK_MA:g} mA)", current >= TERMINATION_PEAK_MA - 0.01))
+        short = [name for name, count in counts.items() if count * CUT_MA[name] < TERMINATION_PEAK_MA]
+        lines.append((f"path {label}: cuts {shown} (each via layer at least {TERMINATION_PEAK_MA:g} mA "
+                      f"by the kit's cut figures)", bool(counts) and not short))
+    return lines
+
+
+def ring_of(layout, cell, check):
+    """The Activ polygon whose hole holds the device box, or None where no closed ring surrounds it."""
+    device = dbox(layout, check["device"])
+    activ = region(layout, cell, ACTIV)
+    for polygon in activ.not_interacting(device).each():
+        for hole in range(polygon.holes()):
+            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if (device - inside).is_empty():
+                return db.Region(polygon)
+    return None
+
+
+def measure_ring(layout, cell, check):
+    ring = ring_of(layout, cell, check)
+    label = check["name"]
+    if ring is None:
+        return [(f"ring {label}: open, no Activ ring closes round the device", False)]
+    psd = region(layout, cell, PSD)
+    nwell = region(layout, cell, NWELL)
+    if check["kind"] == "p":
+        kind, right = "P+ in the substrate", (ring - psd).is_empty() and (ring & nwell).is_empty()
+    else:
+        kind, right = "N+ in N-well", (ring & psd).is_empty() and (ring - nwell).is_empty()
+    contacts = region(layout, cell, CONT).inside(ring).count()
+    return [(f"ring {label}: closed, {kind if right else 'wrong implant or well'}, {contacts} contacts",
+             right and contacts > 0)]
+
+
+def rings_apart(layout, cell, checks):
+    """Least space in um between the closed rings of one cell."""
+    rings = [ring_of(layout, cell, check) for check in checks]
+    rings = [ring for ring in rings if ring is not None]
+    least = None
+    for index, first in enumerate(rings):
+        for second in rings[index + 1:]:
+            if first.interacting(second).count():
+                return 0.0
+            pairs = first.separation_check(second, int(round(100 / layout.dbu)), False, db.Metrics.Euclidian)
+            for pair in pairs.each():
+                space = pair.distance() * layout.dbu
+                least = space if least is None else min(least, space)
+    return least
+
+
+def measure(path, cell_name=None, checks=()):
     layout, cell = load(path, cell_name)
     lines = []
     reach, area = tie_distance(layout, cell)
@@ -119,6 +343,14 @@ def measure(path, cell_name=None):
         shown = "none within reach" if least is None else f"{least:.3f} um"
         lines.append((f"{name} beside lines wider than {wider:g} um over a run above {run:g} um: "
                       f"least space {shown} (rule {rule:g} um)", least is None or least >= rule - 1e-6))
+    mine = [(entry, fields) for entry, fields in checks if fields["cell"] == cell.name]
+    for entry, fields in mine:
+        lines += measure_path(layout, cell, fields) if entry == "path" else measure_ring(layout, cell, fields)
+    rings = [fields for entry, fields in mine if entry == "ring"]
+    if len(rings) > 1:
+        least = rings_apart(layout, cell, rings)
+        lines.append((f"rings apart by {'nothing' if least is None else f'{least:.2f} um'}",
+                      least is not None and least > 0))
     return lines
 
 
@@ -126,17 +358,30 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--cell", help="cell to measure, where a file has several top cells")
+    parser.add_argument("--paths", help="the pad paths and clamp rings that the layout script lists")
     args = parser.parse_args(argv)
     failed = False
+    try:
+        checks = read_checks(args.paths) if args.paths else []
+    except RuleError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    measured = set()
     for path in args.gds:
         try:
-            lines = measure(path, args.cell)
+            lines = measure(path, args.cell, checks)
+            layout, cell = load(path, args.cell)
+            measured.add(cell.name)
         except RuleError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
         for text, held in lines:
             print(f"{path}: {text}: {'held' if held else 'BROKEN'}")
             failed |= not held
+    missing = sorted({fields["cell"] for _, fields in checks} - measured)
+    if missing:
+        print(f"error: no layout given for {', '.join(missing)}", file=sys.stderr)
+        return 1
     return 1 if failed else 0
 
 

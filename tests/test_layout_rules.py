@@ -90,3 +90,121 @@ def test_a_missing_or_garbled_file_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout")
     assert measure_rules.main([str(garbled)]) == 1
+
+
+# Pad paths: a Metal3 line of a given width from the start onto a 10 um Metal2 plate over the end box,
+# whose Metal1 strips take a column of Via1 each
+def path_case(tmp_path, width, strip_cuts=10, via2_pitch=0.5):
+    shapes = [((30, 0), (0, 0, 30, width)), ((10, 0), (20, 0, 30, 10))]
+    x = 20.1
+    while x + 0.19 <= 29.9:
+        y = 0.1
+        while y + 0.19 <= width - 0.1:
+            shapes.append(((29, 0), (x, y, x + 0.19, y + 0.19)))
+            y += via2_pitch
+        x += via2_pitch
+    for strip in (24.0, 26.0):
+        shapes.append(((8, 0), (strip, 2, strip + 0.3, 8)))
+        for index in range(strip_cuts):
+            y = 2.1 + index * 0.5
+            shapes.append(((19, 0), (strip + 0.055, y, strip + 0.245, y + 0.19)))
+    return write(tmp_path, shapes)
+
+
+def path_file(tmp_path, kind, extra=""):
+    path = tmp_path / "paths.txt"
+    path.write_text(f"path cell=case name=probe kind={kind} start_layer=Metal3 start=0,0,1,1 land=Metal2 "
+                    f"end=22,2,28,8 window=-1,-1,31,11{extra}\n")
+    return str(path)
+
+
+def path_lines(gds, checks):
+    layout, cell = measure_rules.load(gds)
+    return measure_rules.measure_path(layout, cell, measure_rules.read_checks(checks)[0][1])
+
+
+def test_clamp_path_reads_its_narrowest_metal(tmp_path):
+    lines = path_lines(path_case(tmp_path, 8.0), path_file(tmp_path, "clamp"))
+    assert "narrowest metal 8.00 um" in lines[0][0] and lines[0][1]
+    assert "Via1 20" in lines[1][0] and lines[1][1]
+    lines = path_lines(path_case(tmp_path, 4.0), path_file(tmp_path, "clamp"))
+    assert "narrowest metal 4.00 um" in lines[0][0] and not lines[0][1]
+
+
+def test_clamp_path_with_one_cut_per_drain_strip_fails(tmp_path):
+    lines = path_lines(path_case(tmp_path, 8.0, strip_cuts=1), path_file(tmp_path, "clamp"))
+    assert "Via1 2" in lines[1][0] and not lines[1][1]
+
+
+def test_termination_path_is_held_to_the_kits_current_figures(tmp_path):
+    # Metal3 carries 2 mA/um, so 2.5 um holds 5 mA and 1.5 um only 3 mA
+    lines = path_lines(path_case(tmp_path, 2.5), path_file(tmp_path, "termination"))
+    assert "carries 5.00 mA" in lines[0][0] and lines[0][1]
+    assert lines[1][1]
+    lines = path_lines(path_case(tmp_path, 1.5), path_file(tmp_path, "termination"))
+    assert "carries 3.00 mA" in lines[0][0] and not lines[0][1]
+
+
+def test_termination_path_with_too_few_cuts_fails(tmp_path):
+    # a 2.5 um line with cuts 3 um apart holds 4 Via2, 1.6 mA against 4
+    lines = path_lines(path_case(tmp_path, 2.5, via2_pitch=3.0), path_file(tmp_path, "termination"))
+    assert "Via2 4" in lines[1][0] and not lines[1][1]
+
+
+def test_a_path_that_never_reaches_its_end_fails(tmp_path):
+    checks = path_file(tmp_path, "clamp")
+    text = open(checks).read().replace("end=22,2,28,8", "end=40,2,45,8")
+    open(checks, "w").write(text)
+    lines = path_lines(path_case(tmp_path, 8.0), checks)
+    assert "narrowest metal 0.00 um" in lines[0][0] and not lines[0][1]
+    assert not lines[1][1]
+
+
+def test_a_missing_or_garbled_path_file_fails(tmp_path):
+    gds = path_case(tmp_path, 8.0)
+    assert measure_rules.main(["--paths", str(tmp_path / "none.txt"), gds]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("path cell=case name=probe kind=clamp start=0,0,1\n")
+    assert measure_rules.main(["--paths", str(garbled), gds]) == 1
+    elsewhere = tmp_path / "elsewhere.txt"
+    elsewhere.write_text(open(path_file(tmp_path, "clamp")).read().replace("cell=case", "cell=other"))
+    assert measure_rules.main(["--paths", str(elsewhere), gds]) == 1
+
+
+# Clamp rings: a 2 x 4 um device inside a 0.5 um ring of Activ
+def ring_case(tmp_path, gap=False, implant=True, well=False):
+    sides = [(-1.5, -1.5, 3.5, -1.0), (-1.5, 5.0, 3.5, 5.5), (-1.5, -1.5, -1.0, 5.5), (3.0, -1.5, 3.5, 5.5)]
+    if gap:
+        sides[3] = (3.0, -1.5, 3.5, 2.0)
+    shapes = [(measure_rules.ACTIV, (0, 0, 2, 4))]
+    for side in sides:
+        shapes.append((measure_rules.ACTIV, side))
+        x, y = (side[0] + side[2]) / 2, (side[1] + side[3]) / 2
+        shapes.append((measure_rules.CONT, (x - 0.08, y - 0.08, x + 0.08, y + 0.08)))
+        if implant:
+            shapes.append((measure_rules.PSD, (side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)))
+    if well:
+        shapes.append((measure_rules.NWELL, (-2, -2, 4, 6)))
+    return write(tmp_path, shapes)
+
+
+def ring_lines(gds, kind="p"):
+    layout, cell = measure_rules.load(gds)
+    fields = {"cell": "case", "name": "probe", "kind": kind, "device": [0, 0, 2, 4]}
+    return measure_rules.measure_ring(layout, cell, fields)
+
+
+def test_a_closed_ring_holds(tmp_path):
+    lines = ring_lines(ring_case(tmp_path))
+    assert "closed, P+" in lines[0][0] and "4 contacts" in lines[0][0] and lines[0][1]
+
+
+def test_an_open_ring_fails(tmp_path):
+    lines = ring_lines(ring_case(tmp_path, gap=True))
+    assert "open" in lines[0][0] and not lines[0][1]
+
+
+def test_a_ring_of_the_wrong_implant_fails(tmp_path):
+    assert not ring_lines(ring_case(tmp_path), kind="n")[0][1]
+    assert ring_lines(ring_case(tmp_path, implant=False, well=True), kind="n")[0][1]
+    assert not ring_lines(ring_case(tmp_path, implant=False, well=False), kind="n")[0][1]
