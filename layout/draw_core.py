@@ -615,6 +615,7 @@ def draw_core(pad, clamps, term, bank):
     box(cell, METAL2, RIGHT_VDD[0], bank_y + 12.3, RIGHT_VDD[1], -5.4)
     box(cell, METAL1, bank_right - 0.5, bank_y + 12.3, RIGHT_VDD[1], bank_y + 13.1)
     cuts(cell, VIA1, 0.19, 0.5, RIGHT_VDD[0] + 0.1, bank_y + 12.4, RIGHT_VDD[1] - 0.1, bank_y + 13.0)
+
     # Rings: vss from the P+ ring's bottom, vdd from the N+ ring's bottom, and the termination's tie onto the P+ ring
     ring_bottom = clamps_y - 1.7
     vdd_x = clamps_x + PMOS_AT - 0.5
