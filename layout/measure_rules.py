@@ -40,7 +40,7 @@ STACK = [("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Metal4"
 VIAS = [("Via1", (19, 0)), ("Via2", (29, 0)), ("Via3", (49, 0)), ("Via4", (66, 0)),
         ("TopVia1", (125, 0)), ("TopVia2", (133, 0))]
 
-# Largest DC current in the kit's process specification, section Maximum Current Densities
+# Largest DC current by the SG13G2 Process Specification, section 2.15 Maximum Current Densities
 # (11 years at 105 C), for lines wider than its narrow-line limits: mA per um of width and mA per cut
 LINE_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
                   "TopMetal1": 15.0, "TopMetal2": 16.0}
