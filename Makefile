@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-DRAWN := fp_pad fp_refpad fp_clamps fp_term fp_bank fp_core fp_rx faintpad
+DRAWN := fp_pad fp_refpad fp_kitpad fp_clamps fp_term fp_bank fp_core fp_rx faintpad
 GDS := $(DRAWN:%=build/gds/%.gds)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -49,7 +49,7 @@ build/gds/draw_core.log: layout/draw_core.py
 	cat $@
 
 build/gds/rules.txt: build/gds/draw_core.log layout/measure_rules.py $(VENV)/.done
-	$(VENV)/bin/python layout/measure_rules.py $(GDS) > $@.tmp || { cat $@.tmp; exit 1; }
+	$(VENV)/bin/python layout/measure_rules.py --paths build/gds/paths.txt $(GDS) > $@.tmp || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
 	cat $@
 
