@@ -59,9 +59,9 @@ lef: build/lef/faintpad.lef
 build/lef/faintpad.lef: build/gds/rules.txt layout/write_lef.py cells/faintpad.spice
 	$(VENV)/bin/python layout/write_lef.py build/gds/faintpad.gds faintpad cells/faintpad.spice $@
 
-# The committed picture of the routed core
+# The committed picture of the whole macro
 layout-picture: layout
-	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/fp_core.gds -rd png=doc/fp_core_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/faintpad.gds -rd png=doc/faintpad_layout.png
 
 test: setup rtl layout model
 	$(VENV)/bin/python -m pytest -q tests
