@@ -503,7 +503,7 @@ RX_SIZES = {
     "ref_width": 86.4, "ref_length": 0.3, "ref_fingers": 9,
     "shift_width": 8.0, "shift_length": 1.0, "shift_fingers": 2,
     "bleed_width": 9.6, "bleed_length": 0.3, "bleed_fingers": 1,
-    "mim_side": 26.0,
+    "mim_width": 28.8, "mim_length": 23.5,
     "decap_width": 20.0, "decap_length": 10.0,
     "tail_width": 96.0, "tail_length": 0.3, "tail_fingers": 10, "tail_units": 5,
 }
@@ -650,7 +650,8 @@ def draw_rx():
     tallest = max(widths.values())
     if min(widths.values()) < 4.3:
         fail("fp_rx: tail row fingers under 4.3 um leave no room for its three buses")
-    tail_bus = (row_y + 0.3, row_y + 2.3)
+    # A 1 um tail bus with 1.4 um to the reference bus keeps the tail node light
+    tail_bus = (row_y + 0.3, row_y + 1.3)
     ref_bus = (row_y + 2.7, row_y + 3.2)
     drive_bus = (row_y + 3.6, row_y + 4.1)
     strap = row_y + tallest + 0.12
@@ -751,14 +752,15 @@ def draw_rx():
     box(cell, METAL1, 0.2, guard[1] + 1.0, guard[0] + 0.3, guard[1] + 2.0)
 
     # Gate routes: out of the guard ring on Metal2, down on Metal3 to the gate buses and the common-mode resistors
+    # The two gate routes keep 2 um apart, because their coupling adds to the input capacitance
     x_n = guard[2] + 0.8
-    x_p = x_n + 0.8
+    x_p = x_n + 2.0
     cm_length = sizes["cm_length"]
     cm_width = sizes["cm_width"]
     bar_n = line[1] + 1.2
     bar_p = bar_n + cm_width + 1.0
     bus_n = bar_p + 0.7
-    bus_p = bus_n + 1.2
+    bus_p = bus_n + 1.6
     pair_y = bus_p + 0.9
     cm_x = x_p + 0.28
     resistor = pcell("rhigh", w=microns(cm_width), l=microns(cm_length), b="0", ps="0.18u")
@@ -798,7 +800,9 @@ def draw_rx():
 
     half = [("outn", "gatep") if index % 2 == 0 else ("outp", "gaten") for index in range(pair_fingers // 2)]
     drains = half + half[::-1]
-    out_y = {"outn": pair.top + 0.8, "outp": pair.top + 1.5}
+    # The outputs keep 2 um apart here and on their way out, because their coupling counts twice in
+    # the differential gain, and they clear the ibias line beside the replica.
+    out_y = {"outn": pair.top + 1.1, "outp": pair.top + 2.9}
     pair_tail = (pair_y + 0.2, pair.top - 0.2)
     for index in range(2 * pair_fingers + 1):
         sx = pair.strip(index)
@@ -822,10 +826,12 @@ def draw_rx():
     label(cell, METAL2, "gaten", x_p + 1.0, bus_n)
     box(cell, METAL2, pair.x, pair_tail[0], pair.right, pair_tail[1])
 
-    # Tail strap on Metal3, as wide as the pair
-    box(cell, METAL3, pair.x, tail_bus[0], pair.right, pair_tail[1])
-    cuts(cell, VIA2, 0.19, 0.5, pair.x + 0.1, tail_bus[0] + 0.1, pair.right - 0.1, tail_bus[1] - 0.1)
-    cuts(cell, VIA2, 0.19, 0.5, pair.x + 0.1, pair_tail[0] + 0.1, pair.right - 0.1, pair_tail[1] - 0.1)
+    # Tail straps on Metal3 at both ends of the pair
+    # A plate as wide as the pair would lie over both gate buses and add to the input capacitance.
+    for strap_x in (pair.x, pair.right - 1.0):
+        box(cell, METAL3, strap_x, tail_bus[0], strap_x + 1.0, pair_tail[1])
+        cuts(cell, VIA2, 0.19, 0.5, strap_x + 0.1, tail_bus[0] + 0.1, strap_x + 0.9, tail_bus[1] - 0.1)
+        cuts(cell, VIA2, 0.19, 0.5, strap_x + 0.1, pair_tail[0] + 0.1, strap_x + 0.9, pair_tail[1] - 0.1)
 
     # Loads side by side over the pair, each reached on Metal3
     load_width = sizes["load_width"]
@@ -920,22 +926,25 @@ def draw_rx():
     box(cell, METAL1, decap.right - 0.23, pair_y + 1.0, decap.right + 1.2, pair_y + 2.0)
 
     # Compensation capacitor: bottom plate down to the drive bus, top plate to ibias
-    side = sizes["mim_side"]
+    # It sits above the outputs, so they do not run under its bottom plate.
+    mim_width = sizes["mim_width"]
+    mim_length = sizes["mim_length"]
     mim_x = decap.right + 5.0
-    mim_y = pair_y - 1.0
-    place(cell, pcell("cmim", w=microns(side), l=microns(side)), mim_x, mim_y)
-    via_stack(cell, mim_x + 0.2, mim_y - 3.0, mim_x + 2.2, mim_y - 1.2, METAL2, METAL5)
-    box(cell, METAL5, mim_x + 0.2, mim_y - 3.0, mim_x + 2.2, mim_y)
-    box(cell, METAL2, mim_x + 0.2, drive_bus[0], mim_x + 1.2, mim_y - 1.2)
+    mim_y = out_y["outp"] + 2.0
+    drop = pair_y - 4.0
+    place(cell, pcell("cmim", w=microns(mim_width), l=microns(mim_length)), mim_x, mim_y)
+    via_stack(cell, mim_x + 0.2, drop, mim_x + 2.2, drop + 1.8, METAL2, METAL5)
+    box(cell, METAL5, mim_x + 0.2, drop, mim_x + 2.2, mim_y)
+    box(cell, METAL2, mim_x + 0.2, drive_bus[0], mim_x + 1.2, drop + 1.8)
     stack = (mim_x - 3.0, ibias_y - 2.6, mim_x - 1.2, ibias_y - 0.8)
     via_stack(cell, *stack, METAL2, TOPMETAL1)
-    box(cell, TOPMETAL1, stack[0], stack[1], mim_x + 2.0, stack[3])
+    box(cell, TOPMETAL1, stack[0], stack[1], mim_x + 2.0, mim_y + 2.2)
     box(cell, METAL2, stack[0], stack[1], stack[2], ibias_y + 0.2)
     box(cell, METAL2, replica.strip(1) - 0.145, ibias_y - 0.2, stack[2], ibias_y + 0.2)
 
     # Cell outline, rails and substrate ring
-    width = snap(max(row_right, mim_x + side + 0.6) + 2.0)
-    height = snap(max(mim_y + side + 0.6, load_y + load_length + 0.5, guard[3]) + 2.8)
+    width = snap(max(row_right, mim_x + mim_width + 0.6) + 2.0)
+    height = snap(max(mim_y + mim_length + 0.6, load_y + load_length + 0.5, guard[3]) + 2.8)
     tie_ring(cell, 0.2, 0.2, width - 0.2, height - 0.2)
     for layer in (METAL1, METAL2):
         box(cell, layer, 0.0, 0.0, width, rail_top)
