@@ -44,7 +44,7 @@ XMbleed bias_drive bias_drive vss vss sg13_lv_nmos w=9.6u l=0.3u ng=1 ad=3.264p 
 * The mirror's loop closes through ibias and the bias node. It is broken between bias_drive and
 * bias_gate, which every parent joins, so rx_loop can inject there on an extraction too. 1 pF from
 * ibias to bias_drive gives 83 to 84 degrees of phase margin with 2 pF of bias line on the pin.
-XCc ibias bias_drive cap_cmim w=28.8u l=23.5u
+XCc ibias bias_drive cap_cmim w=30u l=22.55u
 
 * Bias decoupling
 * The pad moves the tail node, which reaches bias through the tail's drain overlap. 200 um^2 of

@@ -503,7 +503,7 @@ RX_SIZES = {
     "ref_width": 86.4, "ref_length": 0.3, "ref_fingers": 9,
     "shift_width": 8.0, "shift_length": 1.0, "shift_fingers": 2,
     "bleed_width": 9.6, "bleed_length": 0.3, "bleed_fingers": 1,
-    "mim_width": 28.8, "mim_length": 23.5,
+    "mim_width": 30.0, "mim_length": 22.55,
     "decap_width": 20.0, "decap_length": 10.0,
     "tail_width": 96.0, "tail_length": 0.3, "tail_fingers": 10, "tail_units": 5,
 }
@@ -709,20 +709,22 @@ def draw_rx():
         via2(cell, x, 1.0)
 
     # Protection, two halves in one guard ring, inp above inn
+    # The inp half is mirrored, so both gates leave the ring next to each other, at the heights of the
+    # pair's gate buses, and need no vertical run.
     series_width = sizes["series_width"]
     series_length = sizes["series_length"]
     protect_fingers = sizes["protect_fingers"]
     protect_width = sizes["protect_width"] / protect_fingers
     half_height = series_width + 1.2
     hx = 2.3
-    hy_n = line[1] + 2.5
+    hy_n = line[1] + 2.0
     hy_p = hy_n + half_height
     series = pcell("rppd", w=microns(series_width), l=microns(series_length), b="0", ps="0.18u")
     clamp_x = hx + series_length + 2.3
     clamp_right = clamp_x + protect_fingers * (sizes["protect_length"] + 0.38) + 0.3
     guard = (hx - 0.9, hy_n - 1.5, clamp_right + 1.8, hy_p + series_width + 1.5)
     outputs = {}
-    for name, source, hy in (("gatep", "inp", hy_p), ("gaten", "inn", hy_n)):
+    for name, source, hy, mirrored in (("gatep", "inp", hy_p, True), ("gaten", "inn", hy_n, False)):
         origin = hx + series_length + 1.0
         cell.insert(db.CellInstArray(series.cell_index(), db.Trans(1, False, db.Point(um(origin), um(hy)))))
         pad_left = origin - series_length - 0.43
@@ -732,35 +734,44 @@ def draw_rx():
         box(cell, METAL2, 0.0, middle - 0.4, pad_left + 0.3, middle + 0.4)
         label(cell, METAL2, source, 0.3, middle)
 
-        clamp = Mos(cell, "nmos", protect_width, sizes["protect_length"], protect_fingers,
-                    clamp_x, hy + (series_width - protect_width) / 2)
-        box(cell, GATPOLY, clamp.gate(0)[0], clamp.y - 0.62, clamp.gate(protect_fingers - 1)[1], clamp.y - 0.18)
+        clamp_y = hy + 0.7 if mirrored else hy + series_width - protect_width - 0.7
+        clamp = Mos(cell, "nmos", protect_width, sizes["protect_length"], protect_fingers, clamp_x, clamp_y)
         gate_centre = (clamp.gate(0)[0] + clamp.gate(protect_fingers - 1)[1]) / 2
-        box(cell, CONT, gate_centre - 0.08, clamp.y - 0.48, gate_centre + 0.08, clamp.y - 0.32)
-        box(cell, METAL1, clamp.x + 0.07, clamp.y - 0.6, guard[2] - 0.3, clamp.y - 0.2)
-        exit_y = clamp.top + 0.4
+        if mirrored:
+            poly = (clamp.top + 0.18, clamp.top + 0.62)
+            strap = (clamp.top + 0.2, clamp.top + 0.6)
+            source_run = (clamp.top - 0.1, clamp.top + 0.6)
+            exit_y = clamp.y - 0.4
+            drain_run = (exit_y - 0.15, clamp.y + 0.1)
+        else:
+            poly = (clamp.y - 0.62, clamp.y - 0.18)
+            strap = (clamp.y - 0.6, clamp.y - 0.2)
+            source_run = (clamp.y - 0.6, clamp.y + 0.1)
+            exit_y = clamp.top + 0.4
+            drain_run = (clamp.top - 0.1, exit_y + 0.15)
+        contact = sum(poly) / 2
+        box(cell, GATPOLY, clamp.gate(0)[0], poly[0], clamp.gate(protect_fingers - 1)[1], poly[1])
+        box(cell, CONT, gate_centre - 0.08, contact - 0.08, gate_centre + 0.08, contact + 0.08)
+        box(cell, METAL1, clamp.x + 0.07, strap[0], guard[2] - 0.3, strap[1])
         for index in range(protect_fingers + 1):
             sx = clamp.strip(index)
-            if index % 2 == 0:
-                box(cell, METAL1, sx - 0.08, clamp.y - 0.6, sx + 0.08, clamp.y + 0.1)
-            else:
-                box(cell, METAL1, sx - 0.08, clamp.top - 0.1, sx + 0.08, exit_y + 0.15)
+            run = source_run if index % 2 == 0 else drain_run
+            box(cell, METAL1, sx - 0.08, run[0], sx + 0.08, run[1])
         box(cell, METAL1, pad_right, exit_y - 0.15, clamp.right + 0.645, exit_y + 0.15)
         via1(cell, clamp.right + 0.5, exit_y)
         outputs[name] = exit_y
     tie_ring(cell, *guard)
     box(cell, METAL1, 0.2, guard[1] + 1.0, guard[0] + 0.3, guard[1] + 2.0)
 
-    # Gate routes: out of the guard ring on Metal2, down on Metal3 to the gate buses and the common-mode resistors
-    # The two gate routes keep 2 um apart, because their coupling adds to the input capacitance
+    # Gate buses straight out of the guard ring on Metal2, short Metal3 drops to the common-mode resistors
     x_n = guard[2] + 0.8
     x_p = x_n + 2.0
     cm_length = sizes["cm_length"]
     cm_width = sizes["cm_width"]
-    bar_n = line[1] + 1.2
-    bar_p = bar_n + cm_width + 1.0
-    bus_n = bar_p + 0.7
-    bus_p = bus_n + 1.6
+    bus_n = outputs["gaten"]
+    bus_p = outputs["gatep"]
+    bar_p = bus_n - 0.7
+    bar_n = bar_p - cm_width - 1.0
     pair_y = bus_p + 0.9
     cm_x = x_p + 0.28
     resistor = pcell("rhigh", w=microns(cm_width), l=microns(cm_length), b="0", ps="0.18u")
@@ -769,12 +780,9 @@ def draw_rx():
     cm_end = cm_x + cm_length + 0.28
     pad_y = {name: bar - cm_width / 2 for name, bar in (("gaten", bar_n), ("gatep", bar_p))}
 
-    box(cell, METAL2, guard[2] - 1.2, outputs["gaten"] - 0.15, x_n + 0.145, outputs["gaten"] + 0.15)
-    box(cell, METAL2, guard[2] - 1.2, outputs["gatep"] - 0.15, x_p + 0.145, outputs["gatep"] + 0.15)
     for x, name, bus in ((x_n, "gaten", bus_n), (x_p, "gatep", bus_p)):
         low = pad_y[name]
-        box(cell, METAL3, x - 0.15, low - 0.145, x + 0.15, outputs[name] + 0.145)
-        via2(cell, x, outputs[name])
+        box(cell, METAL3, x - 0.15, low - 0.145, x + 0.15, bus + 0.145)
         via2(cell, x, bus)
         via12(cell, x, low)
     box(cell, METAL1, x_n, pad_y["gaten"] - 0.145, x_p + 0.145, pad_y["gaten"] + 0.145)
@@ -820,8 +828,8 @@ def draw_rx():
         box(cell, METAL1, centre - 0.08, bus, centre + 0.08, y)
         via1(cell, centre, bus)
     last_gate = pair.gate_centre(2 * pair_fingers - 1) + 0.145
-    box(cell, METAL2, x_n - 0.145, bus_n - 0.15, last_gate, bus_n + 0.15)
-    box(cell, METAL2, x_p - 0.145, bus_p - 0.15, last_gate, bus_p + 0.15)
+    box(cell, METAL2, guard[2] - 1.2, bus_n - 0.15, last_gate, bus_n + 0.15)
+    box(cell, METAL2, guard[2] - 1.2, bus_p - 0.15, last_gate, bus_p + 0.15)
     label(cell, METAL2, "gatep", x_p + 1.0, bus_p)
     label(cell, METAL2, "gaten", x_p + 1.0, bus_n)
     box(cell, METAL2, pair.x, pair_tail[0], pair.right, pair_tail[1])
@@ -930,7 +938,7 @@ def draw_rx():
     mim_width = sizes["mim_width"]
     mim_length = sizes["mim_length"]
     mim_x = decap.right + 5.0
-    mim_y = out_y["outp"] + 2.0
+    mim_y = out_y["outp"] + 1.8
     drop = pair_y - 4.0
     place(cell, pcell("cmim", w=microns(mim_width), l=microns(mim_length)), mim_x, mim_y)
     via_stack(cell, mim_x + 0.2, drop, mim_x + 2.2, drop + 1.8, METAL2, METAL5)
