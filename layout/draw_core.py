@@ -808,7 +808,7 @@ def draw_rx():
 
     half = [("outn", "gatep") if index % 2 == 0 else ("outp", "gaten") for index in range(pair_fingers // 2)]
     drains = half + half[::-1]
-    # The outputs keep 2 um apart here and on their way out, because their coupling counts twice in
+    # The outputs keep 1.8 um apart here and on their way out, because their coupling counts twice in
     # the differential gain, and they clear the ibias line beside the replica.
     out_y = {"outn": pair.top + 1.1, "outp": pair.top + 2.9}
     pair_tail = (pair_y + 0.2, pair.top - 0.2)
@@ -934,7 +934,8 @@ def draw_rx():
     box(cell, METAL1, decap.right - 0.23, pair_y + 1.0, decap.right + 1.2, pair_y + 2.0)
 
     # Compensation capacitor: bottom plate down to the drive bus, top plate to ibias
-    # It sits above the outputs, so they do not run under its bottom plate.
+    # It sits above the outputs, so they do not run under its bottom plate, and is wider than tall so
+    # that the cell's top rail stays within reach of the core's vdd strap in the macro.
     mim_width = sizes["mim_width"]
     mim_length = sizes["mim_length"]
     mim_x = decap.right + 5.0
