@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
 A second reading of the plan added R1 and R2. The first cut was then read as at a design review, which
-added R3 to R8, and the plan for the drawn core was reviewed once more, which added P1 to P5.
+added R3 to R8, and the plan for the drawn core was reviewed once more, which added P1 to P5. The
+specification as built was read and measured again, which added V1 to V12, and the plan for the drawn
+receiver, the drawn macro and the pair was reviewed, which added Q1 to Q5.
 Each finding below names the test or run that covers it.
 Where the part it concerns is not built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -146,3 +148,88 @@ Where the part it concerns is not built yet, the row says so and the item stands
      - medium
      - ``cells/faintpad.spice`` includes ``fp_rx.spice`` itself.
      - The reflection rows of ``signoff/core.toml``.
+   * - V1
+     - The clamps hang off a 0.5 um Metal2 strap with one Via1 per drain strip, and the termination's 4 mA peak passes one Via1 onto a 0.5 um Metal1 bus.
+     - high
+     - Each clamp has an 8 um stack from Metal2 to TopMetal1 over its drains, as wide as its two drain strips together, with vias filling every overlap; the termination's heads land on a 2.27 um Metal2 bus with 16 Via1 each, within the process specification's figures (Process Specification, section 2.15).
+     - ``layout/measure_rules.py --paths`` in ``make layout`` prints and holds each path's narrowest width and via counts; ``tests/test_layout_rules.py``.
+   * - V2
+     - The two clamps' diffusions sit 3.4 um apart with one small tap each and no guard ring.
+     - medium
+     - A closed P+ ring to vss round the NMOS clamp and a closed N+ ring in N-well to vdd round the PMOS clamp, 4.26 um apart.
+     - The ring check of ``layout/measure_rules.py`` (closure, implant, well, contacts, distance); DRC and LVS of ``fp_clamps``, ``fp_core`` and ``faintpad``.
+   * - V3
+     - No dummy units: the end units read about 2.4 % higher off, and the bank's comment allows 8.4 fF of off load per unit against about 16 fF extracted.
+     - low
+     - A dummy MIM at each end of the row, both plates on vss; the comment states the extracted 18.4 to 18.7 fF per unit.
+     - ``bank_cv`` (``min_step_ff``, ``c000_ff``) on the extracted macro; LVS of ``fp_bank``.
+   * - V4
+     - The pad is compared only with the solid reference pad, not with the kit's own bondpad that an integrator would use.
+     - medium
+     - The layout script draws the kit's bondpad PCell at its defaults with the same opening as ``fp_kitpad``; its LVS carries the reference pad's 'tool:' reason, and the script checks that its stack is one net.
+     - ``pad_cap`` prints ``kit_pad_ff`` and ``pad_kit_ratio``; the datasheet gives both ratios.
+   * - V5
+     - The bias loop's stability is shown only by a step's overshoot, which measures feed-through in the 1 pF.
+     - medium
+     - ``rx_loop``: loop gain by double injection at the loop's break, which ``fp_rx`` brings out as ``bias_drive`` and ``bias_gate``; the overshoot row says what it measures.
+     - Rows ``rx_loop_phase_margin`` (60 degrees) and ``rx_loop_gain`` (10 dB) at every corner, on the extracted receiver.
+   * - V6
+     - The receiver's margins are thin before drawing, and the next stage's headroom is -2.0 mV at ff with wcs passives, 1.08 V, 85 C.
+     - medium
+     - Resized (shorter, wider tail fingers, a narrower pair, longer loads), which closes the ff case; the drawing was reworked four times. The typical gain and input capacitance rows are missed on the extraction and stand in ``signoff/pending`` with their best figures.
+     - ``rx_gain`` rows on the extracted receiver at every corner; ``make crossings`` (``doc/crossings.md``), which includes the ff case.
+   * - V7
+     - The link rows judge 1010 only.
+     - low
+     - ``link_prbs7``: the link deck with PRBS7 at ff, 1.08 V, 85 C; ``measure/link.py`` judges the pattern that the deck writes.
+     - Row ``main_function_prbs7``; ``tests/test_link.py``.
+   * - V8
+     - The loader's SDC gives its inputs 4 ns of minimum delay; the flow skips the repair after the clock tree and times both corners with one parasitics file, with no clock uncertainty.
+     - medium
+     - Zero minimum input delay, 0.25 ns setup and 0.1 ns hold uncertainty, timing repair after the tree against the SDC read again (``flow/fp_loader/post_cts.tcl``), and each corner extracted on its own with the RC scaled 11 % up at slow and down at fast.
+     - Rows ``loader_routed``, ``loader_setup_*`` and ``loader_hold_*``; ``loader_flow`` prints the routed cell count and area.
+   * - V9
+     - A commit on the edge where sweep mode begins or ends is stated nowhere, and the reset test always releases reset with sweep low.
+     - low
+     - The datasheet states both edges; ``loader_bench`` commits on each; ``loader_reset`` releases reset with sweep and strobe high.
+     - Rows ``loader_bench`` and ``loader_reset``.
+   * - V10
+     - At slow with a 1.955 nH bond the procedure picks a code whose bank dip cancels the settled level of the 54 ohm termination rather than the bond.
+     - medium
+     - Open: the termination trim of the plan is not built. The return loss at the code chosen for that case is recorded in the datasheet.
+     - Not covered yet; ``signoff sim signoff/faintpad.toml return_loss --corner slow --at bond_mm=1.955`` records it.
+   * - V11
+     - The model copies the deck's source and line as constants, and its agreement is judged at 3 mm only.
+     - low
+     - The model bench reads the source and line from the reflection deck's parameters and writes them into the model's parameter file; it prints the agreement at 1 mm too.
+     - ``model`` bench (``icarus_agree_1mm_pp``); ``tests/test_model.py`` runs the model with another source and line against ngspice, and garbled source or line keys must fail.
+   * - V12
+     - The receiver's rhigh resistors raise the kit model's vmax warning in every run.
+     - low
+     - The warning comes from ngspice's first direct Newton attempt at each operating point and disappears with ``noopiter``; the netlist says why it is harmless.
+     - The bench logs of ``rx_gain``.
+   * - Q1
+     - With the macro listed in ``signoff/core.toml``, a reflection deck that places it holds only the macro, and the locked rows about ``fp_core`` fail.
+     - high
+     - ``signoff/core.toml``'s reflection and return-loss decks (``benches/core/``) place ``fp_corewell`` and ``fp_rx``; only ``signoff/faintpad.toml``'s decks and the macro's own row place the macro.
+     - The locked rows of ``signoff/core.toml``.
+   * - Q2
+     - Extracted devices are renumbered, so the receiver benches' device probes run only on the schematic, and a loop inside a flat extraction cannot be broken.
+     - high
+     - ``rx_gain`` finds the pair and tail by their terminals (``measure/devices.py``) and reads the tail current from the supply pin; ``rx_bias`` reads pins; the loop's break is two pins of ``fp_rx``.
+     - ``tests/test_rx_benches.py`` on a renumbered, renamed copy of ``fp_rx``; the receiver rows on the extraction; the receiver fault fails ``rx_gain`` as a figure.
+   * - Q3
+     - A LEF obstructing only the drawn shapes lets a router fill the gaps under the pad's sparse lower metals.
+     - medium
+     - ``layout/write_lef.py`` obstructs the whole macro on Metal1 to TopMetal2; the datasheet states the keep-out.
+     - signoff's lef item on ``faintpad``; ``tests/test_write_lef.py``.
+   * - Q4
+     - A flat top with no well port extracts with the pad's N-well floating, 35 to 40 fF light.
+     - medium
+     - ``faintpad`` brings the well out as ``nwell``, and ``fp_macrowell`` adds ddnwpsub with the drawn size; the LEF marks the pin to leave open.
+     - ``tests/test_padwell_size.py`` (``faintpad`` against ``fp_macrowell``); ``bank_cv`` on the extracted macro.
+   * - Q5
+     - Two unchanged loaders steered by side clear the other pad's code on every commit.
+     - medium
+     - Not built yet: the pair is later work and stands in ``signoff/pending``.
+     - Not covered yet.

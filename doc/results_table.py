@@ -12,19 +12,32 @@ CONFIGS = ["signoff/faintpad.toml", "signoff/core.toml"]
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
 
-# signoff calls a run with the schematic receiver "schematic" even where the core is extracted, and a
-# command with no cell "configured", so the benches whose netlists we know are named here.
+# signoff names a command with no cell "configured", and a deck of drawn cells "layout" or "configured",
+# so the benches whose netlists we know are named here, for each configuration or for both.
+MACRO = "extracted macro"
 BENCH_KINDS = {
-    "trim_1mm": "extracted core, schematic receiver",
-    "trim_3mm": "extracted core, schematic receiver",
-    "return_loss": "extracted core, schematic receiver",
-    "bank_cv": "extracted core, schematic receiver",
-    "link": "extracted core, schematic receiver",
+    ("faintpad", "trim_1mm"): MACRO,
+    ("faintpad", "trim_3mm"): MACRO,
+    ("faintpad", "return_loss"): MACRO,
+    ("core", "trim_1mm"): "extracted core and receiver",
+    ("core", "trim_3mm"): "extracted core and receiver",
+    ("core", "return_loss"): "extracted core and receiver",
+    "bank_cv": MACRO,
+    "link": MACRO,
+    "link_prbs7": MACRO,
+    "rx_gain": "extracted receiver",
+    "rx_bias": "extracted receiver",
+    "rx_loop": "extracted receiver",
     "model": "model",
     "loader_sim": "RTL and model",
     "loader_reset": "RTL",
     "loader_flow": "routed netlist",
 }
+
+
+def bench_kind(name, bench):
+    return BENCH_KINDS.get((name, bench)) or BENCH_KINDS.get(bench)
+
 
 # The locked loader rows carry no description
 DESCRIPTIONS = {
@@ -127,11 +140,11 @@ def line(name, corner, row, values):
         if len(units) > 1:
             raise TableError(f"row {row['name']} of {name} has values in several units")
         unit = units.pop() or row.get("unit", "")
-        kinds = BENCH_KINDS.get(bench) or ", ".join(dict.fromkeys(kind for _, _, _, kind in found))
+        kinds = bench_kind(name, bench) or ", ".join(dict.fromkeys(kind for _, _, _, kind in found))
     else:
         cells = ["not measured", "", ""]
         unit = row.get("unit", "")
-        kinds = BENCH_KINDS.get(bench, "")
+        kinds = bench_kind(name, bench) or ""
     about = row.get("about", DESCRIPTIONS.get(row["name"], row["name"])).replace("|", "\\|")
     return [row["name"], about, limit(row), *cells, unit, kinds, name]
 

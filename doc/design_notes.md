@@ -112,3 +112,51 @@ At tt the model bench picked code 001 at 1 mm where the transistors pick 000. Th
 
 ## Termination fault at the fast corner
 The planted fault with one termination bar left out reads 19.5 % after trim at slow and 15.6 % at tt, but 11.2 % at fast, where res bcs brings the three bars to about 60 ohm. It fails `model_trim_proof` at two corners of three.
+
+## Clamp and termination paths
+The clamps hung off a 0.5 um Metal2 strap with one Via1 per drain strip, and the whole termination current passed through one Via1 onto a 0.5 um Metal1 bus, good for about 0.5 mA against the 4 mA signal peak. Each clamp now has its own 8 x 8 um stack from Metal2 to TopMetal1 over its drains, a full column of Via1 on each drain strip, and TopMetal1 from the pad's lead. The termination's heads land with 16 Via1 each on a 2.27 um Metal2 bus under a stack to TopMetal1. The cost is about 15 fF at the pad (the extracted pad-net wiring went from 93.0 to 107.9 fF at tt), so c000 at slow rose from 230.7 to 246.5 fF (`bank_cv`, extracted core, schematic receiver).
+
+## Clamp guard rings
+The clamps had one 1 x 4 um tap each and 3.4 um between their diffusions. Each now sits in its own closed ring, 0.7 um from the device, P+ to vss round the NMOS and N+ in N-well to vdd round the PMOS, 4.26 um apart, with the sources and gates strapped onto the rings. Clamp leakage did not move (0.055 uA at fast).
+
+## Bank end units
+Without neighbours on one side, the end units' bottom plates read 17.8 to 17.9 fF against 18.6 fF inside the row (trial ngspice run of the extracted fp_bank, bottom plate driven at 1.2 V and 1.25 GHz, MIM removed). A dummy MIM at each end, both plates on the vss strap, brings the end units within 1.2 % of the others. LVS drops the shorted dummies, so the schematics carry none. The bank's comment had allowed 8.4 fF of off load per unit, which counted only the switch. The extraction gives 18.4 to 18.7 fF.
+
+## Kit bondpad without devices
+The kit's bondpad PCell, drawn square at 64.2 um (Metal3 to TopMetal2 by default), has no device, so signoff's LVS refuses it as it refuses the solid reference pad. The layout script checks that its stack is one net. The check first looked for the netlist's circuit under the cell's name, which the PCell's netlist does not use, so it now takes the netlist's only circuit.
+
+## Receiver sizing against the next stage
+A typical gain of 2.3 with 40 mV of next-stage headroom at slow and under 28 fF of input capacitance could not be had together (`rx_gain`, schematic). About a hundred sizings fell on one curve: at fixed input capacitance each 0.01 of gain costs about 1.8 mV of slow headroom, because gain follows the loads' drop almost one to one and the next stage's tail sits at the output common mode less its pair's Vgs. Wider tail fingers at 0.5 um (9.6 and 12.8 um) bought 6 to 8 mV at slow but added 1.2 to 2.3 fF at the pad, because the tail's drain junction spoils the bootstrap of the pair's Cgs, and they made ff with wcs passives at 1.08 V and 85 C worse (-3.8 and -5.0 mV), where the next stage's pair, not its tail, runs out. Longer loads (4.4 um) gave 2.35 but -9 mV at slow. Shorter common-mode resistors cost gain, because the next stage's two rhigh sit across the outputs. We kept the gain and slow headroom, shortened the tail fingers to 0.3 um at 9.6 um, narrowed the pair to 14.4 um and lengthened the loads to 4.05 um, which fixed the ff case (+4.4 mV) and saved about 1 fF (2.221, 28.61 fF at slow, 15.4 mV at slow). The tail error at fast rose from 3.2 to 4.4 % against 5 %.
+
+## Overshoot is not the phase margin
+A 5 % ibias step overshoots by 10 to 12 % through the 1 pF compensation capacitor, while the loop gain by double injection at the break reads 83 to 84 degrees of phase margin at every corner (`rx_loop`, schematic). The overshoot row measures that feed-through, and the phase margin has rows of its own.
+
+## rhigh vmax warning
+The kit's rhigh sets no vmax, so the r3_cmc model's default bounds V(i2,c), the common-mode end of the rhigh resistors against their body. ngspice's first direct Newton attempt at each operating point passes that bound on cm, whose only DC path is the two resistors, fails, and gives way to gmin stepping. With `.option noopiter` the 24 warnings of `rx_gain` go to none and the figures do not move, so the warning is harmless and the netlist says so.
+
+## Receiver drawing, first pass
+LVS first found a device "reaching its net only through the substrate": the bottom rail's Metal1 and Metal2 had no vias between them. A Via1 array along the rail joined them. The protection's guard ring sat 0.3 um from the series rppd (pSD.b, EXTB.c, Sal.d) and now keeps 1.2 um. The ggNMOS gate contact stuck out of the poly strap (Cnt.g). The Metal2 and Metal3 pads between stacked vias were under minimum area (M2.d, M3.d) and now measure 0.6 by 0.29 um. The middle of the decoupling gate was 20.9 um from a tie (LU.b), so a ptap sits beside it.
+
+## Drawn receiver
+The first drawing ran outp and outn 0.4 um apart on Metal4 for about 60 um under the compensation MIM's bottom plate. Each output carried 16 fF of wiring, 9 fF of it to the other output, which counts twice in the differential gain, and the gain at 1.25 GHz fell from 2.22 to 1.96 while the input capacitance rose from 27.6 to 34.9 fF (`rx_gain`, tt, extracted). Four redraws followed, each measured the same way:
+
+| change | gain | input capacitance |
+|---|---|---|
+| outputs 2 um apart, MIM above them | 2.063 | 35.49 fF |
+| gate routes 2 um apart, tail straps at the pair's ends | 2.069 | 34.98 fF |
+| 1 um tail bus | 2.069 | 34.90 fF |
+| MIM reshaped to 30 x 22.55 um, inp protection mirrored so both gate buses leave its ring straight | 2.064 | 34.48 fF |
+
+Each gate net still carries 5.7 to 6.0 fF, mostly the rppd head, the protection's drain and the pair's gate contacts (poly about 1.4 fF and Metal1 about 1.5 fF), which the topology needs. Taking every output, gate, input and tail wiring capacitor out of the extracted netlist gives only 2.206 and 28.43 fF, so the schematic's margin (2.221 against 2.2, 27.56 against 30 fF) cannot hold any drawing of it. Probes on edited extractions showed no sizing way out: longer loads (4.2 um) gain 0.04 but take the next stage to -16 mV at slow, a 12.8 um pair saves 2 fF but loses 0.04 of gain and 5.6 mV at slow, and a 16 um pair gains 0.04 for 3 fF. The rows rx_gain_typical and rx_input_cap stand in `signoff/pending` with these best figures. The every-corner gain row (1.6) holds with 1.83 at fast.
+
+## Macro's pad strap against the clamps' stacks
+The first macro ran its TopMetal1 pad strap 1.5 um below the termination's TopMetal1 stack, both on the pad net, and the kit's DRC flagged the notch (TM1.b, 1.64 um). The strap now runs along the top of the clamps' stacks and overlaps the termination's.
+
+## Macro's vss strap
+The first macro took the height of its vss strap from the core's merged Metal2 under a point of the bank's strap, which is the whole vss net, and so drew a 17 x 51 um Metal1 plate. Our wide-line spacing measurement caught it (0.4 um beside a line wider than 10 um). The strap now takes the bank strap's own band.
+
+## Receiver fault in the drawing
+The receiver's planted fault first drew each tail unit with two fingers instead of ten. The shorter tail row then shorted bias_drive to bias_gate in the drawing, and LVS failed, which would be a crash rather than a catch. The fault now draws the reference with 45 fingers instead of 9, which keeps the drawing sound and takes the gain to 0.89 at tt (`rx_gain`, extracted).
+
+## Channel model's source and line
+The model now reads the source and line from its parameter file. Icarus 13 refuses an inout argument of a function ("is not an input port"), so the reader of a single-valued key is a task. Verilator flagged a 32-bit line index of which only 13 bits reach the 8000-slot ring (UNUSEDSIGNAL), so the index is 13 bits wide.
