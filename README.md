@@ -76,14 +76,20 @@ While designing, one bench at one corner runs as `signoff sim signoff/faintpad.t
 
 ## Ports
 
-| port | direction | use |
-|---|---|---|
-| pad | in | bond pad |
-| vterm | in | termination and receiver reference, vdd - 0.2 V |
-| ibias | in | 100 uA bias current into the receiver |
-| outp, outn | out | CML output to the next stage |
-| code0, code1, code2 | in | bank code from fp_loader, code2 is the MSB |
-| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground, which is also the substrate |
+The macro faintpad is 234.19 um wide and 95.9 um high. Its pins sit on the edges, except the pad, which is the bond pad itself, and the well pin.
+
+| port | direction | layer and place | use |
+|---|---|---|---|
+| pad | in | TopMetal2, the 64.2 um plate over the 60 um opening | bond pad |
+| vterm | in | Metal2, top edge | termination and receiver reference, vdd - 0.2 V |
+| ibias | in | Metal3, top edge | 100 uA bias current into the receiver |
+| outp, outn | out | Metal4, right edge | CML output to the next stage |
+| code0, code1, code2 | in | Metal3, left edge | bank code from fp_loader, code2 is the MSB |
+| vdd | supply | Metal2 rail, right edge | 1.2 V (1.08 to 1.32 V) |
+| vss | supply | Metal2 rail along the bottom edge | ground, which is also the substrate |
+| nwell | none | Metal1, inside | the pad's N-well, biased inside through rhigh; left unconnected |
+
+The nwell port exists because Magic extracts no junction between the pad's N-well and the substrate. fp_macrowell, the level that every bench places, adds it as ddnwpsub with the drawn area and perimeter. The LEF marks the pin to leave open.
 
 The loader's tester interface is synchronous to clk (50 MHz or less), with rst_n asynchronous.
 
@@ -99,9 +105,11 @@ The loader's tester interface is synchronous to clk (50 MHz or less), with rst_n
 
 ## Trim loader
 
-`rtl/fp_loader.sv` holds a 3-bit shift register, the shadow register that drives the bank, and a working code for sweep mode. Entering sweep mode loads 000 into the working code, and each rising strobe steps it by one, wrapping from 111 to 000. A strobe that rises on the entry edge is not counted, so every sweep starts its measurements at 000. A commit in sweep mode stores the working code that the bank showed before that clock edge, whether or not it was measured, also when a strobe rises in the same cycle. Leaving sweep mode without a commit returns the bank to the shadow register. Reset clears the shift register, the working code, the sweep state and the strobe edge detector, and sets the shadow register to 100, so an untrimmed part sits mid-range.
+`rtl/fp_loader.sv` holds a 3-bit shift register, the shadow register that drives the bank, and a working code for sweep mode. Entering sweep mode loads 000 into the working code, and each rising strobe steps it by one, wrapping from 111 to 000. A strobe that rises on the entry edge is not counted, so every sweep starts its measurements at 000. A commit in sweep mode stores the working code that the bank showed before that clock edge, whether or not it was measured, also when a strobe rises in the same cycle. Sweep mode begins at the first clock edge that samples sweep high and ends at the first that samples it low, so a commit on the edge where it begins stores the shift register, and one on the edge where it ends stores the working code. Leaving sweep mode without a commit returns the bank to the shadow register. Reset clears the shift register, the working code, the sweep state and the strobe edge detector, and sets the shadow register to 100, so an untrimmed part sits mid-range.
 
-`loader_sim` is a cocotb testbench (`benches/loader_tester.py`, top `benches/fp_loader_bench.sv`) of the loader driving the bank of the channel model in Icarus. It first characterises the extracted core at typical, as the model bench does. A reference of the loader in Python is stepped on every clock and compared with the RTL's outputs at every cycle. The directed cases are a serial load, reset in the middle of a shift and in sweep mode, strobes outside sweep mode and during a shift, commits in sweep mode with and without a strobe in the same cycle, leaving and re-entering sweep mode, nine strobes that wrap, and a strobe held high into sweep entry. The tester's trim procedure then sweeps the eight codes at 1, 2 and 3 nH, measures each on the model, steps round to the best and commits it, and the committed code is measured again. `loader_reset` (`benches/loader_reset.sv`) resets the loader from power-up, mid-shift, after a commit and in sweep mode with every other input unknown, and counts unknown output bits. `loader_flow` (`benches/loader_flow.sh`, `flow/fp_loader/`) takes the loader through the kit's stock OpenROAD flow with sg13g2_stdcell and times the routed result one Liberty corner at a time with a 5 % derate. The link bench loads code 101 through the same loader in d_cosim, with sweep held low.
+`loader_sim` is a cocotb testbench (`benches/loader_tester.py`, top `benches/fp_loader_bench.sv`) of the loader driving the bank of the channel model in Icarus. It first characterises the extracted macro at typical, as the model bench does. A reference of the loader in Python is stepped on every clock and compared with the RTL's outputs at every cycle. The directed cases are a serial load, reset in the middle of a shift and in sweep mode, strobes outside sweep mode and during a shift, commits in sweep mode with and without a strobe in the same cycle, commits on the edges where sweep mode begins and ends, leaving and re-entering sweep mode, nine strobes that wrap, and a strobe held high into sweep entry. The tester's trim procedure then sweeps the eight codes at 1, 2 and 3 nH, measures each on the model, steps round to the best and commits it, and the committed code is measured again. `loader_reset` (`benches/loader_reset.sv`) resets the loader from power-up, mid-shift, after a commit and in sweep mode with every other input unknown, and once more releasing reset with sweep and strobe held high, and counts unknown output bits. The link bench loads code 101 through the same loader in d_cosim, with sweep held low.
+
+`loader_flow` (`benches/loader_flow.sh`, `flow/fp_loader/`) takes the loader through the kit's stock OpenROAD flow with sg13g2_stdcell. The tester may change any input at the rising clock edge, so the SDC gives the inputs no minimum delay and a maximum of 4 ns, with 0.25 ns of setup and 0.1 ns of hold uncertainty on the 20 ns clock. The flow repairs timing once the clock tree is built, with the SDC read again (`flow/fp_loader/post_cts.tcl`), and inserts the hold buffers that the zero input delay needs. Each corner is then timed on its own Liberty and its own parasitics, extracted with the platform's rules and scaled 11 % up at slow and down at fast, with a 5 % derate. The routed loader has 70 cells in 1146.7 um^2.
 
 ## Trim
 
@@ -109,45 +117,61 @@ At production test the tester steps through all eight codes in sweep mode and ke
 
 ## Model
 
-`model/fp_channel_model.sv` is a real-number model of the reflection bench: the 50 ohm source, the 1 ns line as forward and backward waves, the bond (L and the series R of a Q of 20 at 1.25 GHz), and the pad node with the termination and one shunt branch (a series R and a capacitance that depends on the pad voltage) standing for pad, clamps, bank and receiver together. It steps 0.5 ps with trapezoidal integration, and solves the charge of the nonlinear capacitor exactly in each segment of its table. The same sources build for Icarus and for Verilator (`make model`), and `tests/test_model.py` holds the model to ngspice decks of the same ideal circuit within 0.02 points.
+`model/fp_channel_model.sv` is a real-number model of the reflection bench: the source, the line as forward and backward waves, the bond (L and the series R of a Q of 20 at 1.25 GHz), and the pad node with the termination and one shunt branch (a series R and a capacitance that depends on the pad voltage) standing for pad, clamps, bank and receiver together. It steps 0.5 ps with trapezoidal integration, and solves the charge of the nonlinear capacitor exactly in each segment of its table. The source's edge, amplitude and impedance and the line's impedance and delay come from its parameter file, as the model bench reads them from the reflection deck (`benches/reflect_sweep.inc`). The same sources build for Icarus and for Verilator (`make model`), and `tests/test_model.py` holds the model to ngspice decks of the same ideal circuit within 0.02 points, also with a 30 ohm source on a 60 ohm, 0.7 ns line.
 
-The `model` bench (`model/bench.py`) runs at each corner. It measures the admittance of the extracted core with the schematic receiver at the pad, at 1 MHz for the termination and at 1.25 GHz for each code at pad voltages of 0 V to vdd in 0.1 V steps, and writes the parameter file. It then runs the transistor-level reflection at every code for 1, 2 and 3 mm (the trim benches' own deck), the same 24 cases on the model in both simulators, and the trim procedure on the model from 1 to 3 mm in 0.1 mm steps with the inductance at 0.8, 1.0 and 1.2 times nominal (in Verilator). At 3 mm the model reads up to 0.14 points above the transistors at the low codes, and within 0.035 points at codes 100 to 111, where the optimum lies. At tt and 1 mm it picks code 001 where the transistors pick 000, whose peaks lie 0.02 points apart, because one series R and C at 1.25 GHz describes the unswitched pad node less well than the switched units.
+The `model` bench (`model/bench.py`) runs at each corner. It measures the admittance of the extracted macro at the pad, with the extracted receiver as its next stage, at 1 MHz for the termination and at 1.25 GHz for each code at pad voltages of 0 V to vdd in 0.1 V steps, and writes the parameter file. It then runs the transistor-level reflection at every code for 1, 2 and 3 mm (the trim benches' own deck), the same 24 cases on the model in both simulators, and the trim procedure on the model from 1 to 3 mm in 0.1 mm steps with the inductance at 0.8, 1.0 and 1.2 times nominal (in Verilator). The rows judge the agreement at 3 mm, and the bench prints it at 1 mm too, where the model reads code 000 up to 0.2 points high, because one series R and C at 1.25 GHz describes the unswitched pad node less well than the switched units.
 
-`make model-record` runs the model bench at the three corners and the seven crossings and the trim on each model over 0.8 to 3.6 nH in 0.05 nH steps, and writes `doc/model_record.md`. Every case there meets every model limit, and the worst peak after trim over the whole bond range is 9.78 % (ff at 1.08 V and 85 C, 3.6 nH).
+`make model-record` runs the model bench at the three corners and the seven crossings and the trim on each model over 0.8 to 3.6 nH in 0.05 nH steps, and writes `doc/model_record.md`. That record was made on the core with the schematic receiver and was not remade for the drawn macro.
 
 ## Receiver
 
-fp_rx runs its 16 um NMOS pair at 0.5 mA with 1.07 kohm rppd loads. Each gate sits behind a 50 ohm rppd and a 2 um grounded-gate NMOS to vss, a secondary stage against the thin-oxide gate. The clamps at the pad are a 16 um grounded-gate NMOS and a 16 um gate-tied PMOS with the PCell's own 0.38 um drains and no ballast. No HBM or CDM figure is claimed, because the kit's models have no snapback.
+fp_rx runs its 14.4 um NMOS pair at 0.5 mA with 1.08 kohm rppd loads. Each gate sits behind a 50 ohm rppd and a 2 um grounded-gate NMOS to vss, a secondary stage against the thin-oxide gate. The clamps at the pad are a 16 um grounded-gate NMOS and a 16 um gate-tied PMOS with the PCell's own 0.38 um drains and no ballast, each in a closed guard ring. No HBM or CDM figure is claimed, because the kit's models have no snapback.
 
-The tail is five 64 um units mirrored 50 fingers to 10 from ibias. ibias flows through a copy of the input device at the pair's current density before it reaches the reference, so the reference's drain sits at the tail's own voltage over corners and over the pad swing, and a PMOS level shift closes the mirror one Vsg above that drain. The copy's gate takes the input common mode through two 100 kohm rhigh resistors. The tail then stays within 3.2 % of five times ibias at every corner (`rx_gain`). The level shift closes a loop through the ibias pin and the mirror's gate, compensated by 1 pF of MIM between them. `rx_bias` starts the receiver from a zero supply and steps ibias by 5 % with 2 pF on the ibias line, and rows hold the start-up time, the settled current and the overshoot. The ibias pin sits 0.78 to 0.99 V above ground, so the bias source needs about 0.28 V of headroom to vdd at the slow corner.
+The tail is five 96 um units of ten 0.3 um fingers, mirrored 50 fingers to 10 from ibias. ibias flows through a copy of the input device at the pair's current density before it reaches the reference, so the reference's drain sits at the tail's own voltage over corners and over the pad swing, and a PMOS level shift closes the mirror one Vsg above that drain. The copy's gate takes the input common mode through two 100 kohm rhigh resistors. The short tail fingers keep the tail's Vdsat low with little drain junction on the tail node, which would spoil the bootstrap of the pair's Cgs and add input capacitance.
 
-The output common mode is 0.92 V at tt. The loads are the largest that keep the next stage's tail saturated at slow, which leaves 15 mV of margin there and a typical gain of 2.23 against 2.2.
+The level shift closes a loop through the ibias pin and the mirror's gate, compensated by 1 pF of MIM from ibias to the level shift's drain. fp_rx brings the loop's break out as two pins, bias_drive (the level shift's drain, the bleed diode and the MIM) and bias_gate (the gates of the reference, the tail and the decoupling gate), and every parent joins them. `rx_loop` breaks the loop there by double injection, with 2 pF on the ibias line, and rows hold the phase margin (at least 60 degrees) and the loop gain at DC (at least 10 dB) at every corner. `rx_bias` starts the receiver from a zero supply and steps ibias by 5 %. The step's overshoot (10 to 11 %) measures the feed-through of the 1 pF, not the loop's stability.
+
+The receiver benches run on the extracted receiver. `rx_gain` finds the pair and tail of each receiver by their terminals in the netlist that ngspice lists (`measure/devices.py`), and reads the tail current from the supply pin, since extraction renumbers the devices. The kit's rhigh model warns about vmax in every run, at ngspice's first direct Newton attempt on the common-mode node. That attempt fails over to gmin stepping, and the figures do not move with `.option noopiter`, so the warning is harmless.
+
+The loads are the largest that keep the next stage's tail saturated at slow, with about 15 mV of margin there. On the schematic the typical gain is 2.22 and the input capacitance 27.6 fF. Drawn and extracted, the receiver reads 2.06 and 34.5 fF at tt, which misses the project's own rows of 2.2 and 30 fF. Both stand in `signoff/pending` with their best figures, and `doc/design_notes.md` ("Drawn receiver") has the four drawings tried and why no drawing of this sizing meets them. The every-corner gain row (1.6) and the link rows hold.
 
 ## Bank
 
-The bank has seven 12 um cap_cmim units, each with its own 14 um bottom-plate switch and a 0.15/2 um PMOS pull-up, in one row ordered by bit as 2-1-2-0-2-1-2. The `bank_flatness` row reads exactly 0 % because the kit's MIM model has no voltage coefficient and the on switches hold the bottom plates, so `bank_cv` also prints the spread of the whole pad node at code 111 over 0 to 1.2 V (`node_spread_pct`, under 1 %).
+The bank has seven 12 um cap_cmim units, each with its own 14 um bottom-plate switch and a 0.15/2 um PMOS pull-up, in one row ordered by bit as 2-1-2-0-2-1-2, with a dummy MIM at each end whose plates both sit on vss. Each unit adds 18.4 to 18.7 fF of off load on its bottom plate (extracted, tt). The `bank_flatness` row reads exactly 0 % because the kit's MIM model has no voltage coefficient and the on switches hold the bottom plates, so `bank_cv` also prints the spread of the whole pad node at code 111 over 0 to 1.2 V (`node_spread_pct`, under 1 %).
 
 ## Layout
 
-![fp_core](doc/fp_core_layout.png)
+![faintpad](doc/faintpad_layout.png)
 
-`layout/draw_core.py` draws fp_pad, fp_refpad, fp_clamps, fp_term, fp_bank and the routed fp_core with klayout.db and the kit's PCells, and `make layout` writes them to build/gds. In fp_core the bank lies below the pad with its middle unit under it, joined to the pad's TopMetal1 plate by a short strap. Clamps and termination sit to the right, reached by a via stack from the pad's lead. The supplies run on Metal2 beside both ends of the bank, and the code inputs enter on Metal3 at the left edge. The picture is made by `make layout-picture` (`layout/plot_layout.py`).
+`layout/draw_core.py` draws every cell with klayout.db and the kit's PCells, and `make layout` writes them to build/gds: fp_pad, the reference pads fp_refpad and fp_kitpad, fp_clamps, fp_term, fp_bank, the routed core fp_core, the receiver fp_rx and the macro faintpad. In faintpad the core sits at the lower left with the bank below the pad, and the receiver to its right on the same bottom edge, so the bank's vss strap runs on into the receiver's vss rail. The pad node leaves the pad's lead on TopMetal1 along the tops of the clamps' stacks and drops through a Metal2 to TopMetal1 stack into the receiver's protected input. vterm runs on Metal2 from the termination's bus to the top edge and to the receiver's reference input. The picture is made by `make layout-picture` (`layout/plot_layout.py`), with each layer in its own colour.
 
-Every drawn cell is clean in the kit's DRC with the recommended pad rules and matches its schematic in LVS, and fp_core is checked against a flat schematic of all its 42 devices (`signoff/core.toml`). fp_refpad has no device, so the script checks that its stack is one net. The kit's Pad.d1R check does not see an Activ that the P+ plate hides from the opening, so the script measures the distance itself (12.0 um in fp_pad and fp_core). Magic extracts no junction between the pad's N-well and the substrate, so the script prints the drawn well (5223.41 um2 and 303.08 um), which fp_padwell and fp_corewell carry as ddnwpsub and `tests/test_padwell_size.py` holds.
+The clamps sit in closed guard rings, P+ to vss round the NMOS and N+ in N-well to vdd round the PMOS, 4.26 um apart. The pad node reaches each clamp through an 8 um stack from Metal2 to TopMetal1 as wide as the clamp's two drain strips together, with vias filling every overlap. The termination's heads land on a 2.27 um Metal2 bus, which carries 4.54 mA by the process specification's figures against the 4 mA signal peak (SG13G2 Process Specification, section 2.15: 2 mA/um on Metal2 to Metal5, 0.4 mA per Via1 to Via4). `layout/measure_rules.py` measures these paths and rings on the drawn core:
 
-Our own rule measurement, `layout/measure_rules.py`, runs in `make layout` on every drawn cell. In fp_core every N+ area outside a well lies within 7.1 um of a substrate tie (LU.b, 20 um). Beside wide lines the least space is 0.61 um on Metal1 (0.22 um), 1.0 um on Metal2 and 0.8 um on Metal5 (0.24 um, and 0.6 um for lines over 10 um), and Metal3, Metal4 and TopMetal2 have no wide line with a neighbour within reach.
+| path | narrowest metal | vias |
+|---|---|---|
+| pad to NMOS clamp | 8.00 um | Via1 20, Via2 256, Via3 256, Via4 256, TopVia1 64 |
+| pad to PMOS clamp | 8.00 um | Via1 20, Via2 256, Via3 256, Via4 256, TopVia1 64 |
+| pad to termination | 2.27 um | Via1 64, Via2 64, Via3 64, Via4 64, TopVia1 16 |
+
+The receiver's input pair is a common centroid (AABB AABB BBAA BBAA) with dummies at both ends, the tail units are interdigitated with the reference and the bleed diode along the bottom, the loads sit side by side, and the protection sits beside the gates inside its own P+ ring. The whole receiver is inside a substrate ring.
+
+Every drawn cell is clean in the kit's DRC with the recommended pad rules and matches its schematic in LVS (`signoff/core.toml`). fp_core is checked against a flat schematic of all its devices, and faintpad against fp_core and fp_rx placed in its schematic, so its LVS checks the wiring between them. fp_refpad and fp_kitpad have no device, which signoff's LVS refuses, so the script checks that each stack is one net. The kit's Pad.d1R check does not see an Activ that the P+ plate hides from the opening, so the script measures the distance itself (12.0 um in fp_pad and fp_core). Magic extracts no junction between the pad's N-well and the substrate, so the script prints the drawn well (5223.41 um2 and 303.08 um), which fp_padwell, fp_corewell and fp_macrowell carry as ddnwpsub and `tests/test_padwell_size.py` holds.
+
+`layout/write_lef.py` writes the LEF abstract of faintpad (`make lef`, build/lef/faintpad.lef) from the drawn macro: its outline, a pin for each port label on the metal under it, and obstructions over the whole macro on Metal1 to TopMetal2. The pad's lower metals are sparse on purpose, so an integrator's router must keep out of the whole macro, since wires under the plates would add up to 150 fF at the pad. The nwell pin carries the property connection "open". signoff's lef item checks the abstract against the drawing.
+
+Our own rule measurement, `layout/measure_rules.py`, runs in `make layout` on every drawn cell. In the macro every N+ area outside a well lies within 19.5 um of a substrate tie (LU.b, 20 um), the largest distance being in the receiver. Beside wide lines the least space is 0.35 um on Metal1 (0.22 um), 0.40 um on Metal2 and 0.8 um on Metal5 (0.24 um, and 0.6 um for lines over 10 um), and TopMetal2 has no wide line with a neighbour within reach.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block; fp_core is the flat schematic of the drawn core, and fp_padwell, fp_corewell and faintpad are the unlisted levels above |
-| layout/ | the drawing script, our own rule measurement and the picture script |
-| benches/ | ngspice decks of each row, the loader's d_cosim wrapper, its reset test, cocotb testbench and flow script, and the crossing and model-record scripts |
+| cells/ | one hand-written SPICE subcircuit per block; fp_core is the flat schematic of the drawn core, faintpad places fp_core and fp_rx, and fp_padwell, fp_corewell and fp_macrowell are the unlisted levels that add the N-well junction |
+| layout/ | the drawing script, our own rule measurement, the LEF writer and the picture script |
+| benches/ | ngspice decks of each row (benches/core/ holds core.toml's reflection decks, which place the core and the receiver), the loader's d_cosim wrapper, its reset test, cocotb testbench and flow script, and the crossing and model-record scripts |
 | rtl/ | fp_loader.sv |
 | model/ | the channel model in SystemVerilog, its harness, the characterisation and the model bench |
-| flow/ | the loader's OpenROAD flow settings and constraints |
-| measure/ | the reflection, trim and link measurements that the benches' post scripts run |
-| tests/ | tests of those measurements, the model and the layout's own checks, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| flow/ | the loader's OpenROAD flow settings, constraints and the repair after the clock tree |
+| measure/ | the reflection, trim, link and device-finding measurements that the benches run |
+| tests/ | tests of those measurements, the model, the LEF writer and the layout's own checks, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | both configurations, the locked limits, the process crossings and the pending list |
 | doc/ | datasheet and its plots, design review table, design notes, crossing and model records, the plot and table scripts and the layout picture |

@@ -6,17 +6,18 @@ A bond of inductance L in front of a 50 ohm termination looks like a short 50 oh
 
 ## Pins
 
-Macro (the pad core fp_core with its receiver fp_rx):
+Macro faintpad (the pad core fp_core with its receiver fp_rx), 234.19 x 95.9 um:
 
-| pin | type | direction | range | use |
-|---|---|---|---|---|
-| pad | analog | in | 0 V to vdd | bond pad, 60 x 60 um opening |
-| vterm | analog | in | vdd - 0.2 V | termination and receiver reference, carries the 50 ohm termination's current |
-| ibias | analog | in | 100 uA into the pin, which sits at 0.78 to 0.99 V | receiver bias |
-| outp, outn | analog | out | about 0.92 V common mode at tt | CML output into the next stage's differential pair |
-| code0, code1, code2 | digital | in | 0 V or vdd | bank code from fp_loader, code2 is the MSB; 1 switches units in |
-| vdd | supply | | 1.08 to 1.32 V | supply |
-| vss | ground | | 0 V | ground and substrate |
+| pin | type | direction | range | layer, place | use |
+|---|---|---|---|---|---|
+| pad | analog | in | 0 V to vdd | TopMetal2 plate | bond pad, 60 x 60 um opening |
+| vterm | analog | in | vdd - 0.2 V | Metal2, top edge | termination and receiver reference, carries the 50 ohm termination's current |
+| ibias | analog | in | 100 uA into the pin | Metal3, top edge | receiver bias |
+| outp, outn | analog | out | about 0.92 V common mode at tt | Metal4, right edge | CML output into the next stage's differential pair |
+| code0, code1, code2 | digital | in | 0 V or vdd | Metal3, left edge | bank code from fp_loader, code2 is the MSB; 1 switches units in |
+| vdd | supply | | 1.08 to 1.32 V | Metal2 rail, right edge | supply |
+| vss | ground | | 0 V | Metal2 rail, bottom edge | ground and substrate |
+| nwell | none | | | Metal1, inside | the pad's N-well, biased inside; leave unconnected |
 
 Trim loader (fp_loader, synchronous to clk, rst_n asynchronous):
 
@@ -38,7 +39,9 @@ Trim loader (fp_loader, synchronous to clk, rst_n asynchronous):
 | shadow register | 100 | commit (shift register outside sweep mode, working code in sweep mode) |
 | working code | 000 | 000 on entering sweep mode, +1 on each rising strobe in sweep mode, wrapping from 111 to 000 |
 
-code[2:0] shows the working code in sweep mode and the shadow register otherwise.
+code[2:0] shows the working code in sweep mode and the shadow register otherwise. Sweep mode begins at the first rising clk that samples sweep high and ends at the first that samples it low. A commit on the edge where it begins stores the shift register, and a commit on the edge where it ends stores the working code.
+
+The inputs may change from the rising edge of clk to 4 ns after it, and must then hold until the next rising edge (20 ns clock, zero hold at the pins, 0.25 ns of setup and 0.1 ns of hold uncertainty, both Liberty corners with a 5 % derate). The routed loader has 70 cells of sg13g2_stdcell in 1146.7 um^2 (`loader_flow`).
 
 ## Operating conditions
 
@@ -137,7 +140,7 @@ Of the macro's shunt capacitance at code 000 (228.5 fF at tt, at vterm), the pad
 
 ## ESD
 
-The clamps are a 16 um grounded-gate NMOS to vss and a 16 um gate-tied PMOS to vdd, each four fingers of 0.13 um with the PCell's own drains and no ballast. Each gate of the receiver's pair sits behind a 50 ohm rppd and a 2 um grounded-gate NMOS. No HBM or CDM rating is claimed, because the kit's models have no snapback. Clamp leakage at 85 C and 1.32 V is at most 0.055 uA (`clamp_leak`, stretch row).
+The clamps are a 16 um grounded-gate NMOS to vss and a 16 um gate-tied PMOS to vdd, each four fingers of 0.13 um with the PCell's own drains and no ballast. Each clamp sits in a closed guard ring (P+ to vss round the NMOS, N+ in N-well to vdd round the PMOS, 4.26 um apart), and the pad reaches each through an 8 um stack from Metal2 to TopMetal1, as wide as its drain strips together, with vias filling every overlap. The termination's path carries 4.54 mA by the process specification's current figures against its 4 mA signal peak. Each gate of the receiver's pair sits behind a 50 ohm rppd and a 2 um grounded-gate NMOS. No HBM or CDM rating is claimed, because the kit's models have no snapback. Clamp leakage at 85 C and 1.32 V is at most 0.055 uA (`clamp_leak`, stretch row).
 
 ## Noise
 
@@ -167,6 +170,10 @@ The plots are made by `make plots` (`doc/plots.py`) from `signoff sim` runs at t
 
 ## Layout
 
-![fp_core](fp_core_layout.png)
+![faintpad](faintpad_layout.png)
 
-The core is drawn by `layout/draw_core.py` and is clean in the kit's DRC, with its recommended pad rules, and in LVS. The bank lies below the pad, the clamps and the termination to its right, and the code inputs enter on Metal3 at the left edge. The receiver and the loader are not drawn with the core. The loader goes through the kit's OpenROAD flow as a block of its own (`loader_flow`): 11 flip-flops and 37 other cells of sg13g2_stdcell, 920 um^2 of cells on a 100 um square core, which the flow's power ring needs, routed with no violation.
+The macro is drawn by `layout/draw_core.py` and is clean in the kit's DRC, with its recommended pad rules, and in LVS. It is 234.19 um wide and 95.9 um high. The core sits at the lower left with the bank below the pad, the clamps and the termination to the pad's right, and the receiver at the lower right. The code inputs enter on Metal3 at the left edge, vterm and ibias at the top edge, and the outputs and vdd leave at the right edge.
+
+Keep out of the whole macro on every routing layer, Metal1 to TopMetal2. The pad's lower metals are sparse on purpose, and a wire under the pad would add up to 150 fF at the pad and couple noise into it. The LEF abstract (`make lef`, written by `layout/write_lef.py`) obstructs the whole outline on those layers, with pins on the edges and the bond pad's TopMetal2 plate as the pad pin. The nwell pin exists only for simulation and carries the property connection "open".
+
+The loader is not drawn with the macro. It goes through the kit's OpenROAD flow as a block of its own (`loader_flow`): 70 cells of sg13g2_stdcell in 1146.7 um^2, hold buffers included, on a 100 um square core, which the flow's power ring needs, routed with no violation.
