@@ -134,7 +134,7 @@ The bank covers 0.8 to 3.6 nH at every corner: code 000 reads at most 231 fF (0.
 
 ## Pad capacitance
 
-Drawn and extracted at 0.6 V and 1.25 GHz (`pad_cap`, tt), the pad reads 57.5 fF against 205.2 fF for a solid Metal1 to TopMetal2 pad with the same opening, a ratio of 0.280. With the P+ plate and the N-well held at AC ground the same pad reads 63.2 fF, so the two series junctions save 5.7 fF and the patterned lower metals do the rest. The P+/N-well junction (about 3.4 pF) is far larger than the metal-to-plate capacitance, so it takes little part. The N-well/substrate junction is drawn as ddnwpsub in fp_corewell, with the area and perimeter that the layout script prints.
+Drawn and extracted at 0.6 V and 1.25 GHz (`pad_cap`, tt), the pad reads 57.5 fF against 205.2 fF for a solid Metal1 to TopMetal2 pad with the same opening, a ratio of 0.280. The kit's own bondpad PCell, drawn at its defaults (Metal3 to TopMetal2) with the same 64.2 um plates, reads 90.2 fF, so the pad is 0.638 of the pad an integrator would otherwise place. With the P+ plate and the N-well held at AC ground the same pad reads 63.2 fF, so the two series junctions save 5.7 fF and the patterned lower metals do the rest. The P+/N-well junction (about 3.4 pF) is far larger than the metal-to-plate capacitance, so it takes little part. The N-well/substrate junction is drawn as ddnwpsub in fp_corewell, with the area and perimeter that the layout script prints.
 
 Of the macro's shunt capacitance at code 000 (228.5 fF at tt, at vterm), the pad takes 57.5 fF and the receiver's input 28.5 fF (`rx_input_cap`, schematic). The rest, about 142 fF, is the clamps, the seven bank units switched off, the termination and the pad-node wiring of the drawn core.
 
