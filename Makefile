@@ -21,11 +21,15 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-rtl: build/fp_loader.vvp
+rtl: build/fp_loader.vvp build/fp_pair_loader.vvp
 
 build/fp_loader.vvp: rtl/fp_loader.sv benches/fp_loader_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s fp_loader_cosim -o $@ $^
+
+build/fp_pair_loader.vvp: rtl/fp_loader.sv rtl/fp_pair_loader.sv benches/fp_pair_loader_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s fp_pair_loader_cosim -o $@ $^
 
 # Real-number channel model, built for both simulators from the same sources
 MODEL_SOURCES := model/fp_model_text.sv model/fp_channel_model.sv model/fp_model_bench.sv
