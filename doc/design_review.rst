@@ -197,7 +197,7 @@ Where the part it concerns is not built yet, the row says so and the item stands
      - At slow with a 1.955 nH bond the procedure picks a code whose bank dip cancels the settled level of the 54 ohm termination rather than the bond.
      - medium
      - Open: the termination trim of the plan is not built. The return loss at the code chosen for that case is recorded in the datasheet.
-     - Not covered yet; ``signoff sim signoff/faintpad.toml return_loss --corner slow --at bond_mm=1.955`` records it.
+     - Not covered yet; ``signoff sim signoff/faintpad.toml return_loss --corner slow --samples 0 --at bond_mm=1.955`` records code 011, a 5.21 % peak, 7.68 % less its settled level (4.80 % at code 001) and 26.3 dB of return loss (datasheet, Bond range).
    * - V11
      - The model copies the deck's source and line as constants, and its agreement is judged at 3 mm only.
      - low

@@ -132,6 +132,8 @@ At tt the transistor-level benches pick code 000 at 1 mm, 011 at 2 mm and 101 at
 
 The bank covers 0.8 to 3.6 nH at every corner: code 000 reads at most 231 fF (0.32 pF needed for 0.8 nH) and code 111 at least 1503 fF (1.44 pF needed for 3.6 nH). On the model, the procedure keeps the peak under 9.8 % over that whole range at every corner and crossing in `doc/model_record.md`, with the worst at 3.6 nH. Outside the range the macro still works but the peak grows. Below 0.8 nH the procedure stays at code 000 or 001. Code 000 matches a bond of about 0.57 nH (228 fF is L/Z0^2 there), and shorter bonds see too much capacitance, but the peak stays near 2 % at tt and at 4 to 6 % at the other corners, where the termination error dominates. Above 3.6 nH code 111 is too little, and the peak rises by about 0.5 points for each 0.2 nH, to about 12 % at 4.5 nH and 13.5 % at 5 nH (model, tt and every case of the record).
 
+At slow the termination reads about 54 ohm, and its settled reflection can tie with the bank's dip. With a 1.955 nH bond the procedure keeps code 011 (peak 5.21 %) where code 001 gives 6.57 %, but code 011's step less its settled level peaks at 7.68 % against 4.80 % for code 001, so the code chosen partly cancels the termination's error rather than the bond. The return loss at code 011 is 26.3 dB, well inside the 10 dB limit (`signoff sim signoff/faintpad.toml return_loss --corner slow --samples 0 --at bond_mm=1.955`, 2026-12-25, commit 9c2c94e). The termination trim of the plan, which comes after the pair, removes this case.
+
 ## Pad capacitance
 
 Drawn and extracted at 0.6 V and 1.25 GHz (`pad_cap`, tt), the pad reads 57.5 fF against 205.2 fF for a solid Metal1 to TopMetal2 pad with the same opening, a ratio of 0.280. The kit's own bondpad PCell, drawn at its defaults (Metal3 to TopMetal2) with the same 64.2 um plates, reads 90.2 fF, so the pad is 0.638 of the pad an integrator would otherwise place. With the P+ plate and the N-well held at AC ground the same pad reads 63.2 fF, so the two series junctions save 5.7 fF and the patterned lower metals do the rest. The P+/N-well junction (about 3.4 pF) is far larger than the metal-to-plate capacitance, so it takes little part. The N-well/substrate junction is drawn as ddnwpsub in fp_corewell, with the area and perimeter that the layout script prints.
@@ -148,11 +150,11 @@ The receiver's input-referred noise at the pad is an estimate from a small-signa
 
 | corner | density at 1.25 GHz | rms, 1 MHz to 2.5 GHz | pad-to-output gain at 1.25 GHz | output rms |
 |---|---|---|---|---|
-| tt | 4.05 nV/sqrt(Hz) | 202 uV | 2.23 | 445 uV |
-| slow | 3.36 nV/sqrt(Hz) | 168 uV | 2.59 | 433 uV |
-| fast | 4.64 nV/sqrt(Hz) | 230 uV | 1.93 | 441 uV |
+| tt | 4.12 nV/sqrt(Hz) | 206 uV | 2.06 | 425 uV |
+| slow | 3.44 nV/sqrt(Hz) | 173 uV | 2.33 | 408 uV |
+| fast | 4.71 nV/sqrt(Hz) | 234 uV | 1.83 | 426 uV |
 
-The figures are from `signoff sim signoff/faintpad.toml rx_noise --corner CORNER`, one run at each corner, on the same netlists as the table above. The band stops at the bit rate, the first null of the NRZ spectrum, and noise below 1 MHz only moves the offset over many bits. At 0.23 mV rms against the 100 mV amplitude at the pad, the receiver's own noise is far from limiting the link. The bench does not run in CI, because no row holds it.
+The figures are from `signoff sim signoff/faintpad.toml rx_noise --corner CORNER`, one run at each corner on 2026-12-25 (commit 9c2c94e), on the extracted macro with the drawn receiver. The band stops at the bit rate, the first null of the NRZ spectrum, and noise below 1 MHz only moves the offset over many bits. At 0.23 mV rms against the 100 mV amplitude at the pad, the receiver's own noise is far from limiting the link. The bench does not run in CI, because no row holds it.
 
 ## Plots
 
