@@ -255,6 +255,16 @@ async def pair_loader_around_the_model(dut):
         tester.fail(f"sdo read {shown}, expected code_p {best['p']:03b} then code_n {best['n']:03b}")
     tester.expect("serial read-back", **best)
 
+    # After reset the shift register holds 000, which is pad_p's own code at 1 nH, so a commit
+    # that leaked into the other pad's loader would go unseen there. Shifting 111 in first shows it.
+    tester.case("trim again with 111 and 111 in the shift register")
+    await tester.load(0b111, 0b111, commit=False)
+    for pad in PADS:
+        code, _ = await tester.trim(pad)
+        if code != best[pad]:
+            tester.fail(f"pad_{pad} trimmed again chose {code}, the first trim chose {best[pad]}")
+    tester.expect("both pads trimmed again", **best)
+
     # Serial load of distinct codes
     tester.case("serial load and commit")
     await tester.load(0b101, 0b010)
