@@ -32,6 +32,9 @@ BENCH_KINDS = {
     "loader_sim": "RTL and model",
     "loader_reset": "RTL",
     "loader_flow": "routed netlist",
+    "pair_loader_sim": "RTL and model",
+    "pair_loader_reset": "RTL",
+    "pair_loader_flow": "routed netlist",
 }
 
 
