@@ -231,5 +231,5 @@ Where the part it concerns is not built yet, the row says so and the item stands
    * - Q5
      - Two unchanged loaders steered by side clear the other pad's code on every commit.
      - medium
-     - Not built yet: the pair is later work and stands in ``signoff/pending``.
-     - Not covered yet.
+     - ``fp_pair_loader`` reads side on the edge where sweep begins and, from that edge to the edge where sweep ends, lets commit and strobe reach the swept pad's ``fp_loader`` alone; a commit outside sweep mode reaches both.
+     - Row ``pair_loader_bench``: ``pair_loader_sim`` trims pad_p and then pad_n, reads both codes back, and trims both again with 111 111 waiting in the shift register; the planted fault ``pair_sweep_commit_both`` (a sweep commit reaching both loaders) fails it.
