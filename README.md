@@ -58,7 +58,7 @@ faintpad ends SIGNOFF PASS. core ends SIGNOFF OPEN with one item, the reference 
 
 ## Corner crossings
 
-`make crossings` (outside CI) runs each block's shortest bench once at ss, 1.08 V, 85 C; ff, 1.08 V, 85 C; ff, 1.32 V, -40 C; ss, 1.32 V, -40 C; ss MOS with res and cap bcs; ff MOS with res and cap wcs; ff MOS with res wcs at 1.32 V and 85 C; and ff MOS with res and cap wcs at 1.08 V, all on the extracted macro with the drawn receiver. `doc/crossings.md` holds signoff's own table for each case, from the run of 2026-12-25 on commit 3ba9ba4 (80 simulations, 45 minutes on two cores). Every row that the specification holds over its ranges is met at every crossing. The two receiver rows that hold at tt alone and stand unmet in `signoff/pending` miss at every crossing as they do at tt: the 2.2 gain reads 1.83 to 2.35, and the input capacitance 34.0 to 35.3 fF. The next stage's headroom row, which carries its own 1.08 V and 85 C, is smallest at ff MOS with res and cap wcs (4.4 mV), and the link's worst bit is smallest at ff, 1.08 V, 85 C (173.9 mV), which is a row of its own in CI.
+`make crossings` (outside CI) runs each block's shortest bench once at ss, 1.08 V, 85 C; ff, 1.08 V, 85 C; ff, 1.32 V, -40 C; ss, 1.32 V, -40 C; ss MOS with res and cap bcs; ff MOS with res and cap wcs; ff MOS with res wcs at 1.32 V and 85 C; and ff MOS with res and cap wcs at 1.08 V, all on the extracted macro with the drawn receiver. `doc/crossings.md` holds signoff's own table for each case, from the run of 2026-12-25 begun on commit fdfa793 (80 simulations, 45 minutes on two cores). Every row that the specification holds over its ranges is met at every crossing. The two receiver rows that hold at tt alone and stand unmet in `signoff/pending` miss at every crossing as they do at tt: the 2.2 gain reads 1.83 to 2.35, and the input capacitance 34.0 to 35.3 fF. The next stage's headroom row, which carries its own 1.08 V and 85 C, is smallest at ff MOS with res and cap wcs (4.4 mV), and the link's worst bit is smallest at ff, 1.08 V, 85 C (173.9 mV), which is a row of its own in CI.
 
 ## Running it
 
