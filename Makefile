@@ -4,13 +4,13 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-DRAWN := fp_pad fp_refpad fp_kitpad fp_clamps fp_term fp_bank fp_core fp_rx faintpad
+DRAWN := fp_pad fp_refpad fp_kitpad fp_clamps fp_term fp_bank fp_core fp_rx faintpad faintpad_pair
 GDS := $(DRAWN:%=build/gds/%.gds)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl model layout lef layout-picture test signoff crossings model-record plots clean
+.PHONY: all setup rtl model layout lef layout-picture pair-picture test signoff crossings model-record plots clean
 
 all: rtl layout model
 
@@ -44,7 +44,7 @@ build/model/verilator/Vfp_model_bench: $(MODEL_SOURCES)
 	verilator --binary --timing -Wall --build-jobs 2 --top-module fp_model_bench -Mdir build/model/verilator -o Vfp_model_bench $(MODEL_SOURCES)
 
 # Layout: the drawing script prints the well sizes and the reference pad's net count, then our own rule measurement
-layout: build/gds/rules.txt build/lef/faintpad.lef
+layout: build/gds/rules.txt build/lef/faintpad.lef build/lef/faintpad_pair.lef
 
 build/gds/draw_core.log: layout/draw_core.py
 	mkdir -p build/gds
@@ -57,15 +57,21 @@ build/gds/rules.txt: build/gds/draw_core.log layout/measure_rules.py $(VENV)/.do
 	mv $@.tmp $@
 	cat $@
 
-# LEF abstract of the macro, for placement in a digital flow
-lef: build/lef/faintpad.lef
+# LEF abstracts of the macro and the pair, for placement in a digital flow
+lef: build/lef/faintpad.lef build/lef/faintpad_pair.lef
 
 build/lef/faintpad.lef: build/gds/rules.txt layout/write_lef.py cells/faintpad.spice
 	$(VENV)/bin/python layout/write_lef.py build/gds/faintpad.gds faintpad cells/faintpad.spice $@
 
-# The committed picture of the whole macro
+build/lef/faintpad_pair.lef: build/gds/rules.txt layout/write_lef.py cells/faintpad_pair.spice
+	$(VENV)/bin/python layout/write_lef.py build/gds/faintpad_pair.gds faintpad_pair cells/faintpad_pair.spice $@
+
+# The committed pictures of the whole macro and of the pair
 layout-picture: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/faintpad.gds -rd png=doc/faintpad_layout.png
+
+pair-picture: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/faintpad_pair.gds -rd png=doc/faintpad_pair_layout.png -rd width=2400
 
 test: setup rtl layout model
 	$(VENV)/bin/python -m pytest -q tests

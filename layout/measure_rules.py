@@ -51,6 +51,9 @@ CLAMP_WIDTH_UM = 8.0
 CLAMP_LANDING_CUTS = 16
 TERMINATION_PEAK_MA = 4.0
 
+# A receiver input route is as wide as the Metal2 to TopMetal1 stack that drops it onto the input.
+INPUT_WIDTH_UM = 2.6
+
 
 class RuleError(Exception):
     """A layout that can't be measured."""
@@ -162,7 +165,7 @@ def read_checks(path):
         for key in ("start", "end", "window", "device"):
             if key in fields:
                 fields[key] = parse_box(fields[key], where)
-        kinds = {"path": ("clamp", "termination"), "ring": ("p", "n")}[words[0]]
+        kinds = {"path": ("clamp", "termination", "input"), "ring": ("p", "n")}[words[0]]
         if fields["kind"] not in kinds:
             raise RuleError(f"{where}: kind must be one of {kinds}")
         if words[0] == "path":
@@ -265,6 +268,8 @@ def measure_path(layout, cell, check):
     current = bottleneck(layout, cell, check, {name: 1.0 / LINE_MA_PER_UM[name] for name in names})
     if check["kind"] == "clamp":
         widths = {name: min(width, CLAMP_WIDTH_UM) for name in names}
+    elif check["kind"] == "input":
+        widths = {name: min(width, INPUT_WIDTH_UM) for name in names}
     else:
         widths = {name: min(current, TERMINATION_PEAK_MA) / LINE_MA_PER_UM[name] for name in names}
     component, reached = path_component(layout, cell, check, widths)
@@ -279,6 +284,15 @@ def measure_path(layout, cell, check):
         lines.append((f"path {label}: cuts {shown} (landing at least {CLAMP_LANDING_CUTS}, "
                       f"no via layer fewer than the landing)",
                       bool(counts) and landing >= CLAMP_LANDING_CUTS and fewest >= landing))
+    elif check["kind"] == "input":
+        # the route ends on the receiver's edge, so nothing lands below it there
+        counts.pop(VIAS[names.index(check["land"]) - 1][0], None)
+        shown = ", ".join(f"{name} {count}" for name, count in counts.items()) or "none"
+        lines.append((f"path {label}: narrowest metal {width:.2f} um (at least {INPUT_WIDTH_UM:g} um)",
+                      width >= INPUT_WIDTH_UM - 0.01))
+        lines.append((f"path {label}: cuts {shown} (at least one on each via layer)",
+                      len(counts) == names.index(check["start_layer"]) - names.index(check["land"])
+                      and min(counts.values(), default=0) > 0))
     else:
         lines.append((f"path {label}: narrowest metal {width:.2f} um, carries {current:.2f} mA by the kit's "
                       f"line figures (at least {TERMINATION_PEAK_MA:g} mA)", current >= TERMINATION_PEAK_MA - 0.01))

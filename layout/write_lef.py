@@ -13,8 +13,8 @@ METALS = [("Metal1", (8, 0), (8, 25)), ("Metal2", (10, 0), (10, 25)), ("Metal3",
           ("TopMetal2", (134, 0), (134, 25))]
 
 # Direction and use of each port
-# The N-well port exists only so that simulation can add the well's junction to the substrate. Inside
-# the macro the well is biased through rhigh, so the integrator leaves the pin unconnected.
+# The N-well ports exist only so that simulation can add each well's junction to the substrate. Inside
+# the macro the well is biased through rhigh, so the integrator leaves the pins unconnected.
 PORTS = {
     "pad": ("INPUT", "SIGNAL"),
     "vterm": ("INPUT", "ANALOG"),
@@ -27,8 +27,18 @@ PORTS = {
     "vdd": ("INOUT", "POWER"),
     "vss": ("INOUT", "GROUND"),
     "nwell": ("INOUT", "ANALOG"),
+    "pad_p": ("INPUT", "SIGNAL"),
+    "pad_n": ("INPUT", "SIGNAL"),
+    "code_p0": ("INPUT", "SIGNAL"),
+    "code_p1": ("INPUT", "SIGNAL"),
+    "code_p2": ("INPUT", "SIGNAL"),
+    "code_n0": ("INPUT", "SIGNAL"),
+    "code_n1": ("INPUT", "SIGNAL"),
+    "code_n2": ("INPUT", "SIGNAL"),
+    "nwell_p": ("INOUT", "ANALOG"),
+    "nwell_n": ("INOUT", "ANALOG"),
 }
-LEAVE_OPEN = {"nwell"}
+LEAVE_OPEN = {"nwell", "nwell_p", "nwell_n"}
 
 
 class LefError(Exception):

@@ -151,6 +151,14 @@ def test_termination_path_with_too_few_cuts_fails(tmp_path):
     assert "Via2 4" in lines[1][0] and not lines[1][1]
 
 
+def test_input_path_is_held_to_the_stack_width(tmp_path):
+    lines = path_lines(path_case(tmp_path, 3.0), path_file(tmp_path, "input"))
+    assert "narrowest metal 3.00 um" in lines[0][0] and lines[0][1]
+    assert "Via2" in lines[1][0] and "Via1" not in lines[1][0] and lines[1][1]
+    lines = path_lines(path_case(tmp_path, 2.0), path_file(tmp_path, "input"))
+    assert "narrowest metal 2.00 um" in lines[0][0] and not lines[0][1]
+
+
 def test_a_path_that_never_reaches_its_end_fails(tmp_path):
     checks = path_file(tmp_path, "clamp")
     text = open(checks).read().replace("end=22,2,28,8", "end=40,2,45,8")

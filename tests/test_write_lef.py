@@ -105,3 +105,48 @@ def test_missing_files_fail(tmp_path):
     with pytest.raises((OSError, RuntimeError)):
         write_lef(tmp_path / "none.gds", "macro", schematic, tmp_path / "macro.lef")
     assert not pathlib.Path(tmp_path / "macro.lef").exists()
+
+
+def test_pair_well_pins_are_left_open(tmp_path):
+    gds, schematic = small_macro(tmp_path, [("nwell_p", (5000, 5000), (METAL1, TEXT1)),
+                                            ("nwell_n", (15000, 5000), (METAL1, TEXT1)),
+                                            ("code_n2", (18000, 9000), (METAL2, TEXT2))])
+    write_lef(gds, "macro", schematic, tmp_path / "macro.lef")
+    text = (tmp_path / "macro.lef").read_text()
+    for well in ("nwell_p", "nwell_n"):
+        block = re.search(rf"^  PIN {well}\n(.*?)^  END {well}", text, re.MULTILINE | re.DOTALL).group(1)
+        assert 'PROPERTY connection "open" ;' in block
+    code = re.search(r"^  PIN code_n2\n(.*?)^  END code_n2", text, re.MULTILINE | re.DOTALL).group(1)
+    assert "DIRECTION INPUT ;" in code and "PROPERTY" not in code
+
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def test_drawn_pair_abstract():
+    """The pair's LEF from make layout: every port a pin at the outer edge, bar the bond pads, all obstructed."""
+    lef = ROOT / "build" / "lef" / "faintpad_pair.lef"
+    if not lef.exists():
+        pytest.fail(f"{lef} is missing: run make layout first")
+    text = lef.read_text()
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
+    width, height = float(size.group(1)), float(size.group(2))
+    schematic = (ROOT / "cells" / "faintpad_pair.spice").read_text().replace("\n+", " ")
+    ports = re.search(r"^\.subckt faintpad_pair (.*)$", schematic, re.MULTILINE).group(1).split()
+    assert len(ports) == 16
+    for port in ports:
+        pin = rects(text, f"PIN {port}")
+        boxes = [box for layer in pin.values() for box in layer]
+        assert boxes, port
+        if port in ("pad_p", "pad_n"):
+            assert list(pin) == ["TopMetal2"]
+            continue
+        on_edge = any(box[0] <= 0.001 or box[1] <= 0.001 or box[2] >= width - 0.001 or box[3] >= height - 0.001
+                      for box in boxes)
+        assert on_edge, f"{port} does not reach the pair's outer edge"
+    for well in ("nwell_p", "nwell_n"):
+        block = re.search(rf"^  PIN {well}\n(.*?)^  END {well}", text, re.MULTILINE | re.DOTALL).group(1)
+        assert 'PROPERTY connection "open" ;' in block
+    obstruction = rects(text, "OBS")
+    assert set(obstruction) == {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"}
+    assert all(boxes == [(0.0, 0.0, width, height)] for boxes in obstruction.values())
