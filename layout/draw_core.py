@@ -1268,7 +1268,9 @@ def draw_top(core, rx):
 # The pair's axis runs midway between inp and inn, not through the receiver's middle: the two pad
 # routes are then exact mirror images, and the receiver sits 7.2 um towards pad_p. Coordinates are
 # the pair's, with its lower left corner at the origin.
-PAIR_GAP = 9.05       # core's inner edge to the receiver's vdd side
+# The receiver's vdd rail lies on pad_p's side only. At 3 um from pad_p's riser it gave pad_p 0.18 fF
+# more than pad_n in extraction, at 12 um 0.01 fF, so the receiver keeps that far from the riser.
+PAIR_GAP = 15.05      # core's inner edge to the receiver's vdd side
 RX_LIFT = 4.0         # room under the receiver for the vss and vdd straps and the loop break
 ROUTE_WIDTH = 3.0     # TopMetal1 of each pad route, as in faintpad
 ROUTE_LIFT = 0.7      # receiver's input edge to the stacks
