@@ -1266,10 +1266,10 @@ def draw_top(core, rx):
 # faintpad_pair, two cores mirrored about one receiver
 # The receiver is turned a quarter and flipped, so that both its inputs face up with inp on the left.
 # The pair's axis runs midway between inp and inn, not through the receiver's middle: the two pad
-# routes are then exact mirror images, and the receiver sits 7.2 um towards pad_p. Coordinates are
+# routes are then exact mirror images, and the receiver sits 7.2 um off it towards pad_p. Coordinates are
 # the pair's, with its lower left corner at the origin.
 # The receiver's vdd rail lies on pad_p's side only. At 3 um from pad_p's riser it gave pad_p 0.18 fF
-# more than pad_n in extraction, at 12 um 0.01 fF, so the receiver keeps that far from the riser.
+# more than pad_n in extraction, at 6 um 0.07 fF and at 9 um 0.01 fF, so the receiver keeps 9 um away.
 PAIR_GAP = 15.05      # core's inner edge to the receiver's vdd side
 RX_LIFT = 4.0         # room under the receiver for the vss and vdd straps and the loop break
 ROUTE_WIDTH = 3.0     # TopMetal1 of each pad route, as in faintpad
@@ -1311,10 +1311,6 @@ def draw_pair(core, rx):
     rx_trans = db.DTrans(3, True, axis + (inp_y + inn_y) / 2, RX_LIFT + rx_box.right)
     cell.insert(db.CellInstArray(rx.cell_index(), rx_trans.to_itype(layout.dbu)))
     rx_area = rx_trans * rx_box
-    rx_labels = {}
-    for name, (layer, x, y) in local.items():
-        point = rx_trans * db.DPoint(x, y)
-        rx_labels[name] = (layer, point.x, point.y)
     core_labels = {name: (layer, x + core_x, y + core_y) for name, (layer, x, y) in labels_of(core).items()}
 
     def rx_shape(name):
