@@ -16,7 +16,7 @@ import numpy  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.link import JUDGED, judge  # noqa: E402
+from measure.link import judge, read_pattern  # noqa: E402
 from measure.reflect import WINDOW, choose, gamma_file, return_loss_db, step_file  # noqa: E402
 from measure.waves import MeasureError, exit_status, read, start_of_motion  # noqa: E402
 
@@ -200,11 +200,12 @@ def plot_shunt(run, path):
 def plot_link(run, path):
     vterm = run.number("vterm")
     time, pad, outp, outn = read(run.folder / "link_wave.txt", "time", "v(pad)", "v(outp)", "v(outn)")
-    worst, swing, _, window = judge(time, pad, outp, outn, vterm)
+    bit_time, _, judged, bits = read_pattern(run.folder / "link_pattern.txt")
+    worst, swing, _, window = judge(time, pad, outp, outn, vterm, bits, judged, bit_time)
     inside = (time >= window[0] - 200e-12) & (time <= window[1] + 200e-12)
     shown = (time[inside] - window[0]) * 1e9
     plot, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI)
-    plot.suptitle(f"Link: 2.5 Gb/s 1010 pattern through a 3 mm bond, the {JUDGED} judged bits", fontsize=12)
+    plot.suptitle(f"Link: 2.5 Gb/s 1010 pattern through a 3 mm bond, the {judged} judged bits", fontsize=12)
     plot.text(0.01, 0.01, run.caption(), fontsize=8, color="0.35")
     upper.plot(shown, (pad[inside] - vterm) * 1e3, linewidth=1.0, color="tab:blue")
     upper.set_title(f"pad, {swing * 1e3:.1f} mV peak to peak", fontsize=9, loc="right")

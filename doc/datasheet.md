@@ -158,7 +158,7 @@ The figures are from `signoff sim signoff/faintpad.toml rx_noise --corner CORNER
 
 ## Plots
 
-The plots are made by `make plots` (`doc/plots.py`) from `signoff sim` runs at tt, on the extracted core with the schematic receiver.
+The plots are made by `make plots` (`doc/plots.py`) from `signoff sim` runs at tt on 2026-12-25, on the extracted macro with the drawn receiver.
 
 ![reflected step, 1 mm](reflect_1mm.png)
 
