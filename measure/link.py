@@ -49,6 +49,12 @@ def judge(time, pad, outp, outn, vterm, bits, judged, bit_time):
     edge at or before it. A delay outside 0 to 200 ps turns the bit's figure negative, because an
     inverted alternating output looks exactly like a true one a bit later.
     """
+    figures, _, swing, longest, span = judge_bits(time, pad, outp, outn, vterm, bits, judged, bit_time)
+    return float(min(figures)), swing, longest, span
+
+
+def judge_bits(time, pad, outp, outn, vterm, bits, judged, bit_time):
+    """Each judged bit's sign-corrected figure and output window, with the pad's swing, the longest delay and the judged span."""
     expected = transitions(bits)
     edges, directions = crossings(time, pad, vterm, 0.02)
     if len(edges) != len(expected):
@@ -74,18 +80,19 @@ def judge(time, pad, outp, outn, vterm, bits, judged, bit_time):
         raise MeasureError("a judged bit comes before the pattern's first edge")
     if at_pad[-1] + MAX_DELAY > time[-1]:
         raise MeasureError("the run ends before the last judged bit has reached the output")
-    worst, longest = numpy.inf, 0.0
+    figures, windows, longest = [], [], 0.0
     for bit in range(first, len(bits)):
         sent = 2 * bits[bit] - 1
         delay = delays[boundaries[boundaries <= bit][-1]]
         shift = delay if 0 <= delay <= MAX_DELAY else 0.0
         inside = (time >= at_pad[bit] + shift) & (time <= at_pad[bit + 1] + shift)
         peak = numpy.max(sent * differential[inside])
-        worst = min(worst, peak if 0 <= delay <= MAX_DELAY else -abs(peak))
+        figures.append(float(peak if 0 <= delay <= MAX_DELAY else -abs(peak)))
+        windows.append((float(at_pad[bit] + shift), float(at_pad[bit + 1] + shift)))
         longest = max(longest, delay)
     span = (time >= at_pad[first]) & (time <= at_pad[-1])
     swing = numpy.max(pad[span]) - numpy.min(pad[span])
-    return float(worst), float(swing), float(longest), (at_pad[first], at_pad[-1])
+    return figures, windows, float(swing), float(longest), (at_pad[first], at_pad[-1])
 
 
 def power(time, supply_current, vdd, ibias, window):

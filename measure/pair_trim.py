@@ -1,0 +1,68 @@
+"""Post script of the pair's trim benches: the single pad's trim procedure on each pad, and the differential return loss."""
+
+import argparse
+import os
+import sys
+
+from measure.reflect import choose, reflected_step, return_loss_db
+from measure.waves import exit_status, read
+
+CODES = 8
+SIDES = ("p", "n")
+
+
+def side_steps(folder, side, vterm):
+    """Peak and dynamic peak of each code's reflected step at one pad."""
+    found = []
+    for code in range(CODES):
+        path = os.path.join(folder, f"step_{side}_code{code}.txt")
+        waves = read(path, "time", f"v(src_{side})", f"v(in_{side})", f"v(far_{side})")
+        found.append(reflected_step(*waves, vterm))
+    return found
+
+
+def trim(folder, vterm):
+    """The code that the procedure picks at each pad, with every code's peaks."""
+    chosen = {}
+    for side in SIDES:
+        found = side_steps(folder, side, vterm)
+        peaks, dynamics = zip(*found)
+        chosen[side] = (choose(list(peaks), list(dynamics)), found)
+    return chosen
+
+
+def differential_return_loss(folder, code_p, code_n):
+    return return_loss_db(*read(os.path.join(folder, f"gamma_p{code_p}_n{code_n}.txt"), "frequency", "gamma"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vterm", type=float, default=os.environ.get("SIGNOFF_VTERM"))
+    parser.add_argument("--return-loss", action="store_true", help="also read the AC sweep of the chosen code pair")
+    args = parser.parse_args(argv)
+    if args.vterm is None:
+        parser.error("--vterm or SIGNOFF_VTERM is needed")
+
+    def measure():
+        chosen = trim(args.dir, args.vterm)
+        reflect = {}
+        for side in SIDES:
+            code, found = chosen[side]
+            for each, (peak, dynamic) in enumerate(found):
+                print(f"peak_{side}_code{each} = {peak:.4f}")
+                print(f"dynamic_{side}_code{each} = {dynamic:.4f}")
+            reflect[side] = found[code][0]
+        for side in SIDES:
+            print(f"code_{side} = {chosen[side][0]}")
+        for side in SIDES:
+            print(f"reflect_{side}_pct = {reflect[side]:.4f}")
+        print(f"reflect_pct = {max(reflect.values()):.4f}")
+        if args.return_loss:
+            print(f"rl_db = {differential_return_loss(args.dir, chosen['p'][0], chosen['n'][0]):.3f}")
+
+    return exit_status(measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
