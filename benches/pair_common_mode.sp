@@ -1,4 +1,4 @@
-faintpad_pair common_mode: the alternating pattern with a 100 mV common-mode step on both pads halfway through the judged bits
+faintpad_pair common_mode: the alternating pattern with a 100 mV common-mode step on both pads, up and back during the judged bits
 
 .param prbs=0
 .param nbits=24

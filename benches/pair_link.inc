@@ -16,8 +16,10 @@
 .param tline=1n
 .param swing=0.22
 
-* The common-mode step starts in the middle of a judged bit halfway through the judged bits
-.param tcommon={tpat + tline + (nbits - njudged/2 + 0.5)*tbit}
+* The common mode steps up in the middle of the fifth judged bit and back down six bits later, so
+* both directions cross the judged bits.
+.param tcommon={tpat + (nbits - njudged + 4.5)*tbit}
+.param tback={tcommon + 6*tbit}
 
 * Windows for the control block
 .csparam swing={swing}
@@ -33,6 +35,9 @@
 .csparam skew={skew}
 .csparam common_step={common_step}
 .csparam tcommon={tcommon}
+.csparam tcommon_pad={tcommon + tline}
+.csparam tback={tback}
+.csparam tback_pad={tback + tline}
 .csparam load_p={load_p}
 .csparam load_n={load_n}
 .csparam tfirst={tpat + tline + (nbits - njudged)*tbit}
@@ -183,25 +188,28 @@ let half_swing_n = swing/2
 
 * Common-mode step at the sources, twice the step wanted at the pads to start with
 let common_source = 2*common_step
-let common = vector(6)*0
-let common[2] = tcommon
-let common[4] = tcommon + tedge
+let common = vector(10)*0
 
 * The swing is set over the judged bits before the common-mode step, and the step from the
-* mean of both pads over one bit pair before it and one bit pair at the end.
+* mean of both pads over the bit pairs before it and before its return.
 let swing_to = tlast
 if common_step > 0
-  let swing_to = tcommon
+  let swing_to = tcommon_pad
 end
-let before_from = tcommon - 2*tbit
-let after_from = tlast - 2*tbit
+let before_from = tcommon_pad - 2*tbit
+let after_from = tback_pad - 2*tbit
 
 * Calibration of each pad's amplitude, and of the common-mode step
 let source_p = is_time*(shape + tpat) + (1 - is_time)*(vterm_dc + half_swing_p*shape)
 let source_n = is_time*(shape + tpat + skew) + (1 - is_time)*(vterm_dc - half_swing_n*shape)
 let source_p[0] = 0
 let source_n[0] = 0
+let common[2] = tcommon
+let common[4] = tcommon + tedge
 let common[5] = common_source
+let common[6] = tback
+let common[7] = common_source
+let common[8] = tback + tedge
 alter @vsig_p[pwl] = source_p
 alter @vsig_n[pwl] = source_n
 alter @vcommon[pwl] = common
@@ -215,8 +223,8 @@ let half_swing_p = half_swing_p * target_mv / (1000 * (cal_high_p - cal_low_p))
 let half_swing_n = half_swing_n * target_mv / (1000 * (cal_high_n - cal_low_n))
 if common_step > 0
   let pads = (v(pad_p) + v(pad_n))/2
-  meas tran cal_before avg pads from=$&before_from to=$&tcommon
-  meas tran cal_after avg pads from=$&after_from to=$&tlast
+  meas tran cal_before avg pads from=$&before_from to=$&tcommon_pad
+  meas tran cal_after avg pads from=$&after_from to=$&tback_pad
   let common_source = common_source * common_step / (cal_after - cal_before)
 end
 
@@ -227,7 +235,12 @@ let source_p = is_time*(shape + tpat) + (1 - is_time)*(vterm_dc + half_swing_p*s
 let source_n = is_time*(shape + tpat + skew) + (1 - is_time)*(vterm_dc - half_swing_n*shape)
 let source_p[0] = 0
 let source_n[0] = 0
+let common[2] = tcommon
+let common[4] = tcommon + tedge
 let common[5] = common_source
+let common[6] = tback
+let common[7] = common_source
+let common[8] = tback + tedge
 alter @vsig_p[pwl] = source_p
 alter @vsig_n[pwl] = source_n
 alter @vcommon[pwl] = common
@@ -247,7 +260,7 @@ echo bit_time = $&tbit > pair_link_pattern.txt
 echo start = $&tpat >> pair_link_pattern.txt
 echo judged = $&njudged >> pair_link_pattern.txt
 echo bits = $&bits >> pair_link_pattern.txt
-echo common_step_at = $&tcommon >> pair_link_pattern.txt
+echo common_step_at = $&tcommon_pad $&tback_pad >> pair_link_pattern.txt
 echo codes_loaded = $&load_p $&load_n >> pair_link_pattern.txt
 echo codes_committed = $&committed_p $&committed_n >> pair_link_pattern.txt
 linearize v(pad_p) v(pad_n) v(outp) v(outn) i(vddmacro)

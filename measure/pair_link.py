@@ -16,7 +16,7 @@ MEAN_BITS = 2
 
 
 def read_extras(path):
-    """Common-mode step time and the codes loaded and committed, from the pattern file."""
+    """Times of the common-mode step and of its return, and the codes loaded and committed, from the pattern file."""
     fields = {}
     try:
         with open(path) as handle:
@@ -26,13 +26,13 @@ def read_extras(path):
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
     try:
-        step_at = float(fields["common_step_at"][0])
+        step_at = [float(time) for time in fields["common_step_at"]]
         loaded = [int(float(code)) for code in fields["codes_loaded"]]
         committed = [int(float(code)) for code in fields["codes_committed"]]
     except (KeyError, IndexError, ValueError):
         raise MeasureError(f"{path}: needs common_step_at, codes_loaded and codes_committed") from None
-    if len(loaded) != 2 or len(committed) != 2:
-        raise MeasureError(f"{path}: needs two codes each for loaded and committed")
+    if len(loaded) != 2 or len(committed) != 2 or len(step_at) != 2 or not step_at[0] < step_at[1]:
+        raise MeasureError(f"{path}: needs two step times in order and two codes each for loaded and committed")
     return step_at, loaded, committed
 
 
@@ -53,9 +53,11 @@ def flips(time, differential, figures, windows, bits, judged):
 
 
 def common_step(time, common, step_at, bit_time, window):
-    """Change of the pads' mean from one bit pair before the step to the last bit pair judged."""
-    before = (time >= step_at - MEAN_BITS * bit_time) & (time <= step_at)
-    after = (time >= window[1] - MEAN_BITS * bit_time) & (time <= window[1])
+    """Change of the pads' mean from the bit pair before the step to the bit pair before its return."""
+    if step_at[0] - MEAN_BITS * bit_time < window[0] or step_at[1] > window[1]:
+        raise MeasureError("the common-mode step lies outside the judged bits")
+    before = (time >= step_at[0] - MEAN_BITS * bit_time) & (time <= step_at[0])
+    after = (time >= step_at[1] - MEAN_BITS * bit_time) & (time <= step_at[1])
     if numpy.count_nonzero(before) < 2 or numpy.count_nonzero(after) < 2:
         raise MeasureError("the common-mode step lies outside the judged bits")
     return float(numpy.mean(common[after]) - numpy.mean(common[before]))
@@ -90,7 +92,7 @@ def main(argv=None):
         span = (time >= window[0]) & (time <= window[1])
         common = (pad_p + pad_n) / 2
         if args.common_mode_mv > 0:
-            span &= time <= step_at
+            span &= time <= step_at[0]
             step = common_step(time, common, step_at, bit_time, window)
         swings = [numpy.max(pad[span]) - numpy.min(pad[span]) for pad in (pad_p, pad_n)]
 

@@ -9,19 +9,21 @@ BIT = 400e-12
 START = 2e-9
 BITS = [1, 0] * 12
 JUDGED = 16
-STEP_BIT = 16
+STEP_BIT = 12
+BACK_BIT = 18
 
 
 def waves(delay=50e-12, gain=2.0, swing=0.1, common=0.0, glitch=None, weak=None):
-    """Two pads in antiphase, a common-mode step in the middle of bit 16, and an output that follows the pads."""
+    """Two pads in antiphase, a common-mode step up in the middle of bit 12 and back in bit 18, and an output that follows the pads."""
     time = numpy.arange(0, START + (len(BITS) + 5) * BIT, STEP)
     index = numpy.floor((time - START) / BIT).astype(int)
     inside = (index >= 0) & (index < len(BITS))
     level = numpy.where(inside, 2 * numpy.array(BITS + [0])[numpy.clip(index, 0, len(BITS))] - 1.0, -1.0)
     kernel = numpy.exp(-numpy.arange(-200, 201) ** 2 / (2 * 60.0 ** 2))
     smooth = numpy.convolve(numpy.pad(level, 200, mode="edge"), kernel / kernel.sum(), mode="valid")
-    step_at = START + (STEP_BIT + 0.5) * BIT
-    shift = VTERM + common * numpy.clip((time - step_at) / 250e-12, 0, 1)
+    step_at = [START + (bit + 0.5) * BIT for bit in (STEP_BIT, BACK_BIT)]
+    shift = VTERM + common * (numpy.clip((time - step_at[0]) / 250e-12, 0, 1)
+                              - numpy.clip((time - step_at[1]) / 250e-12, 0, 1))
     pad_p = shift + swing / 2 * smooth
     pad_n = shift - swing / 2 * smooth
     differential = gain * swing * numpy.interp(time - delay, time, smooth)
@@ -40,7 +42,7 @@ def write(path, time, pad_p, pad_n, outp, outn, step_at, committed="5 5"):
                   comments="")
     (path / "pair_link_pattern.txt").write_text(
         f"bit_time = {BIT}\nstart = {START}\njudged = {JUDGED}\nbits = {' '.join(str(bit) for bit in BITS)}\n"
-        f"common_step_at = {step_at}\ncodes_loaded = 5 5\ncodes_committed = {committed}\n")
+        f"common_step_at = {step_at[0]} {step_at[1]}\ncodes_loaded = 5 5\ncodes_committed = {committed}\n")
 
 
 def run(path, capsys, *extra):
@@ -83,11 +85,12 @@ def test_common_mode_step_of_the_wrong_size_fails(tmp_path, capsys):
 
 
 def test_glitch_in_the_middle_of_a_bit_is_a_flip(tmp_path, capsys):
-    write(tmp_path, *waves(common=0.1, glitch=STEP_BIT))
-    status, figures = run(tmp_path, capsys, "--common-mode-mv", "100")
-    assert status == 0
-    assert figures["flips"] == 1
-    assert figures["worst_bit_mv"] == pytest.approx(200, rel=0.02)
+    for bit in (STEP_BIT, BACK_BIT):
+        write(tmp_path, *waves(common=0.1, glitch=bit))
+        status, figures = run(tmp_path, capsys, "--common-mode-mv", "100")
+        assert status == 0
+        assert figures["flips"] == 1
+        assert figures["worst_bit_mv"] == pytest.approx(200, rel=0.02)
 
 
 def test_unjudged_glitch_is_no_flip(tmp_path, capsys):
