@@ -1,9 +1,10 @@
 * step into each pad of the pair at every code, the other pad's source at rest; the deck sets the bonds
 .param code_p=4 code_n=4 swept=0
 
-* pad_n's sweep holds pad_p at the reset code 100, as during pad_p's sweep. The tester holds pad_p at
-* its freshly trimmed code there instead, but a plain deck cannot pick it, and at tt that code moved
-* pad_n's peaks by at most 0.01 points.
+* pad_n's sweep holds pad_p at the reset code 100, as during pad_p's sweep. The tester holds pad_p
+* at its freshly trimmed code there instead, which a plain deck cannot pick. In these decks the pads
+* couple only through the receiver's inputs: at tt with 1 mm on pad_p, holding pad_p at its trimmed
+* 000 instead of 100 moved pad_n's peaks by at most 0.001 points and left its code at 101.
 .param hold_code=4
 
 * Sources and lines
