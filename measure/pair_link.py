@@ -9,7 +9,7 @@ import numpy
 from measure.link import judge_bits, power, read_pattern
 from measure.waves import MeasureError, exit_status, read
 
-# Both pads share one receiver, so each pad's own swing is half the differential swing
+# Each pad carries half of the 200 mV differential swing
 PAD_PP_MV = 100.0
 TOLERANCE = 0.02
 MEAN_BITS = 2
