@@ -35,6 +35,14 @@ BENCH_KINDS = {
     "pair_loader_sim": "RTL and model",
     "pair_loader_reset": "RTL",
     "pair_loader_flow": "routed netlist",
+    "pair_trim_1mm": "extracted pair",
+    "pair_trim_3mm": "extracted pair",
+    "pair_trim_unequal": "extracted pair",
+    "pair_link": "extracted pair",
+    "pair_link_prbs7": "extracted pair",
+    "pair_link_skew": "extracted pair",
+    "pair_link_unequal": "extracted pair",
+    "pair_common_mode": "extracted pair",
 }
 
 

@@ -161,16 +161,58 @@ Every drawn cell is clean in the kit's DRC with the recommended pad rules and ma
 
 Our own rule measurement, `layout/measure_rules.py`, runs in `make layout` on every drawn cell. In the macro every N+ area outside a well lies within 19.5 um of a substrate tie (LU.b, 20 um), the largest distance being in the receiver. Beside wide lines the least space is 0.35 um on Metal1 (0.22 um), 0.40 um on Metal2 and 0.8 um on Metal5 (0.24 um, and 0.6 um for lines over 10 um), and TopMetal2 has no wide line with a neighbour within reach.
 
+## Differential pad pair
+
+faintpad_pair is the differential version for a link whose far end drives a pair. It holds two pad cores, pad_p and pad_n, each with its own 50 ohm termination to vterm, so each pad stays matched to its own single-ended wave (100 ohm differential, with the common mode terminated too), and one fp_rx between them that compares pad_p with pad_n. outp is high when pad_p is above pad_n. The two cores are mirror images about the axis between the receiver's inputs, so the two pad routes are the same 105 um of 3 um TopMetal1 and their extracted pad nodes differ by 0.009 fF. One loader, fp_pair_loader, holds a code for each pad.
+
+```
+ source p --- bond --- pad_p --+-- fp_core (pad, clamps, term to vterm, bank) <-- code_p <--+
+                               +-- fp_rx inp                                       fp_pair_loader <-- tester
+ source n --- bond --- pad_n --+-- fp_core (mirrored)                      <-- code_n <--+
+                               +-- fp_rx inn --> outp, outn
+```
+
+![faintpad_pair](doc/faintpad_pair_layout.png)
+
+The pair is 385.0 um wide and 95.9 um high. Its pins are on the edges, except the two bond pads and the well pins.
+
+| port | direction | layer and place | use |
+|---|---|---|---|
+| pad_p, pad_n | in | TopMetal2, each pad's plate | bond pads of the pair |
+| vterm | in | Metal2, top edge | both terminations and the receiver's reference, vdd - 0.2 V |
+| ibias | in | Metal3, bottom edge | 100 uA bias current into the receiver |
+| outp, outn | out | Metal4, bottom edge | CML output, outp high when pad_p is above pad_n |
+| code_p0 to code_p2 | in | Metal3, left edge | pad_p's bank code from fp_pair_loader, code_p2 is the MSB |
+| code_n0 to code_n2 | in | Metal3, right edge | pad_n's bank code |
+| vdd | supply | Metal3, bottom edge | 1.2 V (1.08 to 1.32 V) |
+| vss | supply | Metal2, bottom edge | ground and substrate |
+| nwell_p, nwell_n | none | Metal1, top edge | each pad's N-well; left unconnected |
+
+fp_pairwell, the level that the pair's benches place, adds each well's junction to the substrate as ddnwpsub with the drawn size (5223.41 um2 and 303.08 um each), which `tests/test_padwell_size.py` holds. The LEF (build/lef/faintpad_pair.lef) obstructs the whole pair on Metal1 to TopMetal2 and marks both well pins to leave open.
+
+`rtl/fp_pair_loader.sv` has the single loader's tester interface plus side, and places two fp_loader. The serial load shifts six bits, code_p first and MSB first, and a commit outside sweep mode stores both codes. side is read on the edge where sweep mode begins and names the pad that the sweep trims (0 for pad_p). From that edge to the edge where sweep mode ends, commit and strobe reach only the swept pad's loader, so the other pad keeps its code through the whole sweep. Reset sets both codes to 100. The routed pair loader has 156 cells of sg13g2_stdcell in 2498.4 um^2.
+
+The tester trims pad_p and then pad_n, each by the single pad's procedure with the other pad's source resting at vterm:
+
+1. Reset, or start from any state outside sweep mode. Hold side low and raise sweep. pad_p shows code 000 after the next rising clk.
+2. Measure pad_p's reflected peak at each of the eight codes, stepping with strobe, keep the best as for the single pad, strobe round to it and commit it. Lower sweep.
+3. Set side high and raise sweep, so pad_n shows 000. Sweep and commit pad_n in the same way, then lower sweep and side.
+4. Measure each pad once more. Each must read the peak that its own sweep found, which shows that the second sweep left pad_p's code alone.
+
+`pair_loader_sim` runs this procedure in cocotb on two channel models with 1 and 3 nH bonds, with a Python reference of the pair loader's rules compared on every clock. Its directed cases trim both pads and measure both again, load the two codes serially and read them back on sdo, trim both again with 111 111 waiting in the shift register, change side during a sweep, commit in sweep mode with each side, load serially between the two sweeps, reset during the second sweep and commit on the edges where sweep mode begins and ends. `pair_loader_reset` and `pair_loader_flow` are the single loader's reset test and flow for the pair loader.
+
+The pair's benches place the extracted pair. `pair_trim_1mm`, `pair_trim_3mm` and `pair_trim_unequal` sweep each pad in turn with the other pad's source at rest, pad_n's sweep holding pad_p at the reset code 100. The tester holds pad_p at its trimmed code there instead, and at tt holding code 000 moved pad_n's peaks by at most 0.0006 points. `pair_trim_3mm` also runs the differential reflection of all 64 code pairs with antiphase sources and reports the return loss at the pair of codes that the trim picks. `pair_link` loads code 101 on both pads through fp_pair_loader in d_cosim and sends 100 mV on each pad in antiphase through 3 mm bonds, 24 bits of which 16 are judged (135 and 127 for PRBS7). The skew, unequal-bond and common-mode cases run at ff, 1.08 V and 85 C, where the single pad's link margin is smallest. The common-mode case steps both sources 100 mV up and back down six bits later, and counts judged bits whose output changes sign.
+
 ## Files
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block; fp_core is the flat schematic of the drawn core, faintpad places fp_core and fp_rx, and fp_padwell, fp_corewell and fp_macrowell are the unlisted levels that add the N-well junction |
+| cells/ | one hand-written SPICE subcircuit per block; fp_core is the flat schematic of the drawn core, faintpad places fp_core and fp_rx, faintpad_pair places two fp_core and one fp_rx, and fp_padwell, fp_corewell, fp_macrowell and fp_pairwell are the unlisted levels that add the N-well junction |
 | layout/ | the drawing script, our own rule measurement, the LEF writer and the picture script |
 | benches/ | ngspice decks of each row (benches/core/ holds core.toml's reflection decks, which place the core and the receiver), the loader's d_cosim wrapper, its reset test, cocotb testbench and flow script, and the crossing and model-record scripts |
-| rtl/ | fp_loader.sv |
+| rtl/ | fp_loader.sv and fp_pair_loader.sv, which places two fp_loader |
 | model/ | the channel model in SystemVerilog, its harness, the characterisation and the model bench |
-| flow/ | the loader's OpenROAD flow settings, constraints and the repair after the clock tree |
+| flow/ | the OpenROAD flow settings of both loaders, their constraints and the repair after the clock tree |
 | measure/ | the reflection, trim, link and device-finding measurements that the benches run |
 | tests/ | tests of those measurements, the model, the LEF writer and the layout's own checks, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | both configurations, the locked limits, the process crossings and the pending list |

@@ -170,6 +170,37 @@ The plots are made by `make plots` (`doc/plots.py`) from `signoff sim` runs at t
 
 ![link](link.png)
 
+## Differential pad pair
+
+faintpad_pair places two pad cores, mirrored about one fp_rx that compares pad_p with pad_n, for a differential link. Each pad has its own 50 ohm termination to vterm and its own bank, so each pad is trimmed against its own bond. The pair is 385.0 x 95.9 um, and its pads are 235.0 um apart centre to centre.
+
+| pin | type | direction | range | layer, place | use |
+|---|---|---|---|---|---|
+| pad_p, pad_n | analog | in | 0 V to vdd | TopMetal2 plates | bond pads, 60 x 60 um openings |
+| vterm | analog | in | vdd - 0.2 V | Metal2, top edge | both terminations and the receiver reference |
+| ibias | analog | in | 100 uA into the pin | Metal3, bottom edge | receiver bias |
+| outp, outn | analog | out | about 0.92 V common mode at tt | Metal4, bottom edge | CML output, outp high when pad_p is above pad_n |
+| code_p0 to code_p2 | digital | in | 0 V or vdd | Metal3, left edge | pad_p's bank code, code_p2 is the MSB |
+| code_n0 to code_n2 | digital | in | 0 V or vdd | Metal3, right edge | pad_n's bank code, code_n2 is the MSB |
+| vdd | supply | | 1.08 to 1.32 V | Metal3, bottom edge | supply |
+| vss | ground | | 0 V | Metal2, bottom edge | ground and substrate |
+| nwell_p, nwell_n | none | | | Metal1, top edge | the pads' N-wells; leave unconnected |
+
+The pair's loader, fp_pair_loader, has the pins of fp_loader and one more, side. It holds one shadow register and one working code for each pad, both shadows 100 after reset.
+
+| pin | direction | use |
+|---|---|---|
+| side | in | pad that a sweep trims (0 for pad_p), read on the edge where sweep mode begins |
+| sdi, shift | in | serial load of six bits, code_p first, MSB first |
+| commit | in | outside sweep mode stores both codes; in sweep mode stores the swept pad's working code alone |
+| code_p[2:0], code_n[2:0] | out | bank codes |
+
+From the edge where sweep mode begins to the edge where it ends, commit and strobe reach only the swept pad, and the other pad keeps its code. The tester trims pad_p with side low and then pad_n with side high, each by the procedure above with the other pad's source resting at vterm, and then measures both pads once more. The routed pair loader has 156 cells in 2498.4 um^2 with the same input window as fp_loader (`pair_loader_flow`).
+
+The pair's rows (pair_*) are in the results table above. At tt the trim picks 000 on each pad at 1 mm and 101 at 3 mm, the single pad's codes. The link rows load 101 on both pads (000 and 101 with the unequal bonds). The pair's LEF obstructs the whole outline on Metal1 to TopMetal2, as the single macro's does.
+
+![faintpad_pair](faintpad_pair_layout.png)
+
 ## Layout
 
 ![faintpad](faintpad_layout.png)

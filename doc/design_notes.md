@@ -160,3 +160,15 @@ The receiver's planted fault first drew each tail unit with two fingers instead 
 
 ## Channel model's source and line
 The model now reads the source and line from its parameter file. Icarus 13 refuses an inout argument of a function ("is not an input port"), so the reader of a single-valued key is a task. Verilator flagged a 32-bit line index of which only 13 bits reach the 8000-slot ring (UNUSEDSIGNAL), so the index is 13 bits wide.
+
+## Pair's receiver beside pad_p's route
+The receiver's inputs both sit on its left edge, so it is placed in the pair turned a quarter and flipped, with inp and inn facing up 5.2 um apart, and the mirror axis runs between them. Its vdd rail then lies on pad_p's side only. With 3 um from pad_p's riser to that rail the extracted pad nodes read 118.274 and 118.092 fF (0.18 fF apart), and 0.07 fF apart at 6 um. At 9 um they read 118.674 and 118.665 fF, so the pair keeps 9 um at a cost of 12 um of width and about 0.4 fF a pad. Raising the route over the receiver made no difference.
+
+## Pair trim's differential sweep
+The first pair trim deck stopped in its 64-pair AC loop with "vector code_pair is not available", because `reset` and each analysis switch ngspice's current plot. The loop's counter now lives in the const plot. The same deck saved every node in its 16 transient runs and now saves the six that the trim needs.
+
+## Pair's common-mode step
+The first common-mode case timed its step at the sources, so it reached the pads one line delay (1 ns) later than planned, and it only stepped up. It now steps up in the fifth judged bit at the pads and back down six bits later. The falling step is the harder one: at ff, 1.08 V and 85 C the worst bit falls from 187.0 to 166.6 mV and recovers to about 180 mV over five bits, while the rising step raises the bits to 209 mV.
+
+## Pair loader's first trim proved nothing about Q5
+pad_p's best code on a 1 nH bond is 000, the same as the shift register after reset, so a sweep commit that leaked into pad_p's loader changed nothing in the first trim of both pads. The testbench now trims both pads again with 111 111 waiting in the shift register, and the planted fault that lets a sweep commit reach both loaders then shows 848 failures.
