@@ -1,21 +1,24 @@
 #!/usr/bin/env bash
-# fp_loader through the kit's stock OpenROAD flow, then timed at the slow and fast corners
+# A loader through the kit's stock OpenROAD flow, then timed at the slow and fast corners
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-out=${SIGNOFF_DIR:-${1:-}}
-if [ -z "$out" ]; then
-    echo "usage: $0 OUTPUT_DIR (or set SIGNOFF_DIR)" >&2
+design=${1:-}
+out=${SIGNOFF_DIR:-${2:-}}
+if [ -z "$out" ] || [ ! -f "$root/flow/$design/config.mk" ]; then
+    echo "usage: $0 fp_loader|fp_pair_loader OUTPUT_DIR (or set SIGNOFF_DIR)" >&2
     exit 2
 fi
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
-flow_dir=$root/flow/fp_loader
+# The pair loader's flow takes fp_loader's constraints and scripts
+flow_dir=$root/flow/$design
+common_dir=$root/flow/fp_loader
 work=$out/orfs
-results=$work/results/ihp-sg13g2/fp_loader/base
-logs=$work/logs/ihp-sg13g2/fp_loader/base
+results=$work/results/ihp-sg13g2/$design/base
+logs=$work/logs/ihp-sg13g2/$design/base
 libs=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
 # Flow
@@ -56,10 +59,10 @@ for corner in slow fast; do
         fast) liberty=$libs/sg13g2_stdcell_fast_1p32V_m40C.lib factor=0.89 ;;
     esac
     log=$out/slack_$corner.log
-    if ! LOADER_CORNER=$corner LOADER_LIBERTY=$liberty LOADER_ODB=$results/6_final.odb \
+    if ! DESIGN_NAME=$design LOADER_CORNER=$corner LOADER_LIBERTY=$liberty LOADER_ODB=$results/6_final.odb \
             LOADER_RCX_RULES=$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules LOADER_RC_FACTOR=$factor \
-            LOADER_SPEF=$out/$corner.spef LOADER_SDC=$flow_dir/constraint.sdc \
-            openroad -exit -no_init -no_splash "$flow_dir/slack.tcl" > "$log" 2>&1; then
+            LOADER_SPEF=$out/$corner.spef LOADER_SDC=$common_dir/constraint.sdc \
+            openroad -exit -no_init -no_splash "$common_dir/slack.tcl" > "$log" 2>&1; then
         cat "$log" >&2
         echo "ERROR: timing at the $corner corner failed" >&2
         exit 1

@@ -53,14 +53,17 @@ class Reference:
 class Tester:
     """Drives the inputs on falling edges; a monitor steps the reference and compares every cycle."""
 
+    input_names = INPUTS
+    reference_type = Reference
+
     def __init__(self, dut):
         self.dut = dut
-        self.reference = Reference()
+        self.reference = self.reference_type()
         self.failures = []
         self.measurements = 0
         self.waves = pathlib.Path(os.environ["LOADER_WAVES"])
         self.vterm = float(os.environ["LOADER_VTERM"])
-        self.inputs = dict.fromkeys(INPUTS, 0)
+        self.inputs = dict.fromkeys(self.input_names, 0)
 
     def fail(self, text):
         self.failures.append(text)
@@ -81,7 +84,7 @@ class Tester:
         while True:
             await RisingEdge(self.dut.clk)
             if self.dut.rst_n.value == 1:
-                self.reference.step(**{name: int(getattr(self.dut, name).value) for name in INPUTS})
+                self.reference.step(**{name: int(getattr(self.dut, name).value) for name in self.input_names})
             await FallingEdge(self.dut.clk)
             self.compare(f"cycle at {cocotb.utils.get_sim_time('ns'):.0f} ns")
 

@@ -6,10 +6,12 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge
 
 from measure.reflect import choose, step_file
 from model.bench import bond_resistance
+
+from loader_tester import Tester as LoaderTester
 
 CLOCK_NS = 20
 RESET_CODE = 4
@@ -72,18 +74,15 @@ class Reference:
         return self.shift_reg >> 5
 
 
-class Tester:
-    """Drives the inputs on falling edges; a monitor steps the reference and compares every cycle."""
+class Tester(LoaderTester):
+    """The single loader's tester with a side input, two pads and named cases."""
+
+    input_names = INPUTS
+    reference_type = Reference
 
     def __init__(self, dut):
-        self.dut = dut
-        self.reference = Reference()
-        self.failures = []
+        super().__init__(dut)
         self.cases = []
-        self.measurements = 0
-        self.waves = pathlib.Path(os.environ["LOADER_WAVES"])
-        self.vterm = float(os.environ["LOADER_VTERM"])
-        self.inputs = dict.fromkeys(INPUTS, 0)
 
     def case(self, name):
         self.cases.append(name)
@@ -92,12 +91,6 @@ class Tester:
     def fail(self, text):
         self.failures.append(f"{self.cases[-1] if self.cases else 'start'}: {text}")
         self.dut._log.error(self.failures[-1])
-
-    def output(self, name):
-        value = getattr(self.dut, name).value
-        if not value.is_resolvable:
-            return None
-        return int(value)
 
     def code(self, pad):
         return self.output(f"code_{pad}")
@@ -115,32 +108,6 @@ class Tester:
             self.fail(f"{where}: code_p {seen[0]} code_n {seen[1]} sdo {seen[2]}, "
                       f"expected code_p {wanted[0]} code_n {wanted[1]} sdo {wanted[2]}")
 
-    async def monitor(self):
-        while True:
-            await RisingEdge(self.dut.clk)
-            if self.dut.rst_n.value == 1:
-                self.reference.step(**{name: int(getattr(self.dut, name).value) for name in INPUTS})
-            await FallingEdge(self.dut.clk)
-            self.compare(f"cycle at {cocotb.utils.get_sim_time('ns'):.0f} ns")
-
-    async def cycle(self, count=1, **inputs):
-        """Sets inputs at a falling edge and lets count clock cycles pass."""
-        self.inputs.update(inputs)
-        for name, value in self.inputs.items():
-            getattr(self.dut, name).value = value
-        for _ in range(count):
-            await FallingEdge(self.dut.clk)
-
-    async def reset(self, within_ns=5):
-        """Asserts rst_n between edges, checks the outputs at once, and releases it before the next rising edge."""
-        await Timer(within_ns, unit="ns")
-        self.dut.rst_n.value = 0
-        self.reference.reset()
-        await Timer(2, unit="ns")
-        self.compare("during reset")
-        self.dut.rst_n.value = 1
-        await FallingEdge(self.dut.clk)
-
     async def shift_in(self, code_p, code_n):
         """Six bits, code_p first and MSB first; returns what sdo showed before each shift."""
         out = []
@@ -156,11 +123,6 @@ class Tester:
         if commit:
             await self.cycle(commit=1)
             await self.cycle(commit=0)
-
-    async def strobe(self, count=1):
-        for _ in range(count):
-            await self.cycle(strobe=1)
-            await self.cycle(strobe=0)
 
     async def sweep(self, pad, strobes=0, commit=False):
         """Enters sweep mode on one pad, strobes, optionally commits, and leaves."""

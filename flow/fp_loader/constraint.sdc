@@ -1,4 +1,4 @@
-current_design fp_loader
+current_design $::env(DESIGN_NAME)
 
 set clk_period 20.0
 set clk_io_share 0.2

@@ -199,7 +199,7 @@ The tester trims pad_p and then pad_n, each by the single pad's procedure with t
 3. Set side high and raise sweep, so pad_n shows 000. Sweep and commit pad_n in the same way, then lower sweep and side.
 4. Measure each pad once more. Each must read the peak that its own sweep found, which shows that the second sweep left pad_p's code alone.
 
-`pair_loader_sim` runs this procedure in cocotb on two channel models with 1 and 3 nH bonds, with a Python reference of the pair loader's rules compared on every clock. Its directed cases trim both pads and measure both again, load the two codes serially and read them back on sdo, trim both again with 111 111 waiting in the shift register, change side during a sweep, commit in sweep mode with each side, load serially between the two sweeps, reset during the second sweep and commit on the edges where sweep mode begins and ends. `pair_loader_reset` and `pair_loader_flow` are the single loader's reset test and flow for the pair loader.
+`pair_loader_sim` runs this procedure in cocotb on two channel models with 1 and 3 nH bonds, with a Python reference of the pair loader's rules compared on every clock. Its directed cases trim both pads and measure both again, load the two codes serially and read them back on sdo, trim both again with 111 111 waiting in the shift register, change side during a sweep, commit in sweep mode with each side, load serially between the two sweeps, reset during the second sweep and commit on the edges where sweep mode begins and ends. `pair_loader_reset` and `pair_loader_flow` run the single loader's scripts (`benches/loader_reset.sh` and `benches/loader_flow.sh`) on the pair loader, whose flow settings (`flow/fp_pair_loader/config.mk`) take fp_loader's and change only the design and its sources. `benches/loader_sim.py` runs either testbench.
 
 The pair's benches place the extracted pair. `pair_trim_1mm`, `pair_trim_3mm` and `pair_trim_unequal` sweep each pad in turn with the other pad's source at rest, pad_n's sweep holding pad_p at the reset code 100. The tester holds pad_p at its trimmed code there instead, and at tt holding code 000 moved pad_n's peaks by at most 0.0006 points. `pair_trim_3mm` also runs the differential reflection of all 64 code pairs with antiphase sources and reports the return loss at the pair of codes that the trim picks. `pair_link` loads code 101 on both pads through fp_pair_loader in d_cosim and sends 100 mV on each pad in antiphase through 3 mm bonds, 24 bits of which 16 are judged (135 and 127 for PRBS7). The skew, unequal-bond and common-mode cases run at ff, 1.08 V and 85 C, where the single pad's link margin is smallest. The common-mode case steps both sources 100 mV up and back down six bits later, and counts judged bits whose output changes sign.
 
