@@ -1371,12 +1371,20 @@ def draw_pair(core, rx):
     label(cell, METAL2, "vss", core_x + LEFT_VSS[0] + 0.5, 0.8)
 
     # ibias from the receiver's vdd side down to the bottom edge
+    # A receiver drawn taller puts its ibias pin above the vdd strap, and the exit then hops the strap
+    # on Metal4.
     ibias = rx_shape("ibias")
-    if ibias.top > SUPPLY_RUN[0] - 2.0:
-        fail("faintpad_pair: the ibias exit runs into the vdd strap from pad_p's core")
     ibias_x = rx_area.left - IBIAS_RISER_AT
     box(cell, METAL3, ibias_x - 0.3, ibias.bottom, ibias.left + 0.3, ibias.top)
-    box(cell, METAL3, ibias_x - 0.3, 0.0, ibias_x + 0.3, ibias.top)
+    if ibias.top > SUPPLY_RUN[0] - 2.0:
+        hop = (SUPPLY_RUN[0] - 2.0, SUPPLY_RUN[1] + 2.0)
+        box(cell, METAL3, ibias_x - 0.3, hop[1] - 0.6, ibias_x + 0.3, ibias.top)
+        box(cell, METAL4, ibias_x - 0.3, hop[0], ibias_x + 0.3, hop[1])
+        for y in (hop[0] + 0.3, hop[1] - 0.3):
+            via3(cell, ibias_x, y)
+        box(cell, METAL3, ibias_x - 0.3, 0.0, ibias_x + 0.3, hop[0] + 0.6)
+    else:
+        box(cell, METAL3, ibias_x - 0.3, 0.0, ibias_x + 0.3, ibias.top)
     label(cell, METAL3, "ibias", ibias_x, 0.3)
 
     # vdd: pad_p's core straight across to the receiver's vdd side on Metal3, pad_n's core down a riser
@@ -1491,7 +1499,8 @@ def write_checks(axis, route_top):
         if side == "n":
             stack_left, stack_right = 2 * axis - stack_right, 2 * axis - stack_left
         end = f"{snap(stack_left):g},{snap(rx_edge):g},{snap(stack_right):g},{snap(stack_bottom):g}"
-        window = in_pair((32.1, -10.0, axis - core_x, core_box.top), side)
+        route_high = stack_bottom + max(ROUTE_WIDTH, PAD_STACK) - core_y
+        window = in_pair((32.1, -10.0, axis - core_x, max(core_box.top, route_high)), side)
         lines.append(f"path cell=faintpad_pair name=pad_{side}_to_receiver kind=input start_layer=TopMetal1 "
                      f"start={in_pair(lead_box, side)} land=Metal2 end={end} window={window}")
     os.makedirs(OUT, exist_ok=True)

@@ -172,3 +172,6 @@ The first common-mode case timed its step at the sources, so it reached the pads
 
 ## Pair loader's first trim proved nothing about Q5
 pad_p's best code on a 1 nH bond is 000, the same as the shift register after reset, so a sweep commit that leaked into pad_p's loader changed nothing in the first trim of both pads. The testbench now trims both pads again with 111 111 waiting in the shift register, and the planted fault that lets a sweep commit reach both loaders then shows 848 failures.
+
+## Receiver fault in the pair
+The receiver's planted fault draws the reference with 45 fingers, which makes the receiver 28 um longer. In the pair, where the receiver stands turned, its ibias pin then sat above the Metal3 vdd strap from pad_p's core, and the layout script stopped, so the fault's build failed before rx_gain could catch it. The ibias exit now hops the strap on Metal4 whenever the pin lies above it, and the rule script's window for the pad routes follows the routes up. The pair as drawn is unchanged by this.
