@@ -14,47 +14,69 @@ The bond wire (1 nH per mm, Q of 20) looks like a short 50 ohm line once the pad
 
 ## Results
 
-The figures below were made by `signoff run` on both configurations inside `.ci/run` on 2026-12-25 (commit 731bf9b), over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), with 8 fixed-seed mismatch samples of the link. The pad, clamps, termination, bank and the routed core are simulated from their extracted layout (capacitance only), and the receiver fp_rx from its schematic, so "extracted core" below means the extracted fp_core with the schematic receiver. signoff labels a row with any schematic block "on the schematic". `doc/datasheet.md` has every row with its minimum, typical and maximum.
+The figures below were made by `signoff run` on both configurations inside `.ci/run` on 2026-12-25 (commit d83cedf), over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs), with 8 fixed-seed mismatch samples of the link. Every drawn cell is simulated from its extracted layout (capacitance only): the pad, clamps, termination, bank, the routed core, the receiver fp_rx, the whole macro faintpad and the pair faintpad_pair. `doc/datasheet.md` has every row with its minimum, typical and maximum.
 
 | row | limit | worst | corner | netlist |
 |---|---|---|---|---|
-| reflected step after trim, 1 mm bond | at most 15 % | 5.02 % | fast | extracted core |
-| reflected step after trim, 3 mm bond | at most 15 % (stretch 10 %) | 8.10 % | fast | extracted core |
-| return loss to 1.25 GHz, 3 mm bond, trimmed code | at least 10 dB | 16.8 dB | fast | extracted core |
+| reflected step after trim, 1 mm bond | at most 15 % | 5.24 % | fast | extracted macro |
+| reflected step after trim, 3 mm bond | at most 15 % (stretch 10 %) | 8.20 % | fast | extracted macro |
+| return loss to 1.25 GHz, 3 mm bond, trimmed code | at least 10 dB | 16.8 dB | fast | extracted macro |
 | pad over reference pad at 0.6 V | at most 0.5 | 0.280 | tt | extracted pads |
-| bank spread at code 111, 0 to 1.2 V | at most 10 % | 0 % | every corner | extracted bank |
-| smallest capacitance step between codes | at least 1 fF | 181 fF | fast | extracted core |
-| pad-node capacitance at code 000 | at most 320 fF | 231 fF | slow | extracted core |
-| pad-node capacitance at code 111 | at least 1440 fF | 1503 fF | fast | extracted core |
-| worst bit of the 2.5 Gb/s link, typical | at least 150 mV | 217 mV | tt | extracted core |
-| worst bit of the link, every corner | at least 150 mV | 189 mV | fast | extracted core |
-| worst bit of the link, mismatch | at least 150 mV | 211 mV | tt, sample 7 | extracted core |
-| worst bit of the link, ff at 1.08 V and 85 C | at least 150 mV | 190 mV | fast | extracted core |
-| the same over 8 mismatch samples | at least 150 mV | 184 mV | fast, sample 7 | extracted core |
-| receiver and bias power | at most 3 mW | 0.73 mW | tt | extracted core |
+| bank spread at code 111, 0 to 1.2 V | at most 10 % | 0 % | every corner | extracted macro |
+| smallest capacitance step between codes | at least 1 fF | 181 fF | fast | extracted macro |
+| pad-node capacitance at code 000 | at most 320 fF | 259 fF | slow | extracted macro |
+| pad-node capacitance at code 111 | at least 1440 fF | 1530 fF | fast | extracted macro |
+| worst bit of the 2.5 Gb/s link, typical | at least 150 mV | 195 mV | tt | extracted macro |
+| worst bit of the link, every corner | at least 150 mV | 174 mV | fast | extracted macro |
+| worst bit of the link, mismatch | at least 150 mV | 187 mV | tt, sample 4 | extracted macro |
+| worst bit of the link, ff at 1.08 V and 85 C | at least 150 mV | 174 mV | fast | extracted macro |
+| the same with PRBS7 | at least 150 mV | 168 mV | fast | extracted macro |
+| the same over 8 mismatch samples | at least 150 mV | 167 mV | fast, sample 4 | extracted macro |
+| receiver and bias power | at most 3 mW | 0.73 mW | tt | extracted macro |
 | clamp leakage at 85 C and 1.32 V (stretch) | at most 1 uA | 0.055 uA | fast | extracted clamps |
-| receiver gain at 1.25 GHz, typical | at least 2.2 | 2.23 | tt | schematic |
-| receiver gain at 1.25 GHz, every corner | at least 1.6 | 1.93 | fast | schematic |
-| receiver pair and tail saturation margin | at least 0 mV | 57 mV | slow | schematic |
-| next stage's pair and tail saturation margin | at least 0 mV | 15.5 mV | slow | schematic |
-| the same at 1.08 V and 85 C | at least 0 mV | 15.3 mV | slow | schematic |
-| receiver margin at 1.32 V and -40 C | at least 0 mV | 199 mV | fast | schematic |
-| tail current against five times ibias | at most 5 % | 3.2 % | fast | schematic |
-| receiver input capacitance | at most 30 fF | 28.5 fF | tt | schematic |
-| bias start-up, 2 pF on the ibias line | at most 200 ns | 107 ns | fast | schematic |
-| settled tail after start-up | at most 5 % | 2.8 % | fast | schematic |
-| overshoot on a 5 % ibias step | at most 20 % | 11.9 % | slow | schematic |
-| model against transistors, 8 codes, 3 mm, Icarus | at most 1.5 points | 0.136 points | slow | model |
-| the same in Verilator | at most 1.5 points | 0.136 points | slow | model |
-| peak after trim on the model, 1 to 3 mm, L within 20 % | at most 15 % | 9.73 % | fast | model |
-| model's code against the transistors', 1, 2 and 3 mm | at most 1 step | 1 step | tt | model |
+| receiver gain at 1.25 GHz, typical | at least 2.2 | **2.064, missed** | tt | extracted receiver |
+| receiver gain at 1.25 GHz, every corner | at least 1.6 | 1.83 | fast | extracted receiver |
+| receiver pair and tail saturation margin | at least 0 mV | 56 mV | slow | extracted receiver |
+| next stage's pair and tail saturation margin | at least 0 mV | 15.4 mV | slow | extracted receiver |
+| the same at 1.08 V and 85 C | at least 0 mV | 14.5 mV | slow | extracted receiver |
+| receiver margin at 1.32 V and -40 C | at least 0 mV | 200 mV | fast | extracted receiver |
+| tail current against five times ibias | at most 5 % | 4.4 % | fast | extracted receiver |
+| receiver input capacitance | at most 30 fF | **34.5 fF, missed** | tt | extracted receiver |
+| bias start-up, 2 pF on the ibias line | at most 200 ns | 127 ns | fast | extracted receiver |
+| settled tail after start-up | at most 5 % | 4.0 % | fast | extracted receiver |
+| overshoot on a 5 % ibias step | at most 20 % | 10.8 % | slow | extracted receiver |
+| phase margin of the tail bias loop | at least 60 deg | 82.5 deg | fast | extracted receiver |
+| gain of the tail bias loop at DC | at least 10 dB | 15.4 dB | slow | extracted receiver |
+| model against transistors, 8 codes, 3 mm, Icarus | at most 1.5 points | 0.139 points | slow | model |
+| the same in Verilator | at most 1.5 points | 0.139 points | slow | model |
+| peak after trim on the model, 1 to 3 mm, L within 20 % | at most 15 % | 9.71 % | fast | model |
+| model's code against the transistors', 1, 2 and 3 mm | at most 1 step | 0 steps | tt | model |
 | failures of the loader's testbench | 0 | 0 | tt | RTL and model |
 | unknown outputs after reset | 0 | 0 | tt | RTL |
 | route violations of the loader | 0 | 0 | | routed |
-| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 14.80 ns | slow | routed |
-| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.19 ns | fast | routed |
+| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 14.14 ns | slow | routed |
+| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.09 ns | fast | routed |
 
-faintpad ends SIGNOFF PASS. core ends SIGNOFF OPEN with one item, the reference pad's LVS, which signoff refuses for a cell with no device and which stands in `signoff/pending` with a 'tool:' reason. Rows that the specification does not name (the link at ff and 1.08 V, and every receiver row) are the project's own. The planted faults were all caught: code0 and code2 swapped in the core's wiring (LVS of fp_core), the tail mirror at 1:1 (`rx_gain`, 0.78 at fast), one termination bar left out of the drawing and both schematics (`model_trim_proof`, 19.5 % at slow and 15.6 % at tt), and a sweep commit that takes the code after a strobe of the same cycle (`loader_bench`, 4 failures). That `.ci/run`, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 564 s of wall time on 8 cores, as it printed at its end.
+The pair's rows are the project's own, from the same run:
+
+| row | limit | worst | corner | netlist |
+|---|---|---|---|---|
+| each pad's reflected step after its own trim, 1 mm bonds | at most 15 % | 5.26 % | fast | extracted pair |
+| the same, 3 mm bonds | at most 15 % | 8.23 % | fast | extracted pair |
+| the same, 1 mm on pad_p and 3 mm on pad_n | at most 15 % | 8.23 % | fast | extracted pair |
+| differential return loss to 1.25 GHz, 3 mm bonds, trimmed codes | at least 10 dB | 16.7 dB | fast | extracted pair |
+| worst bit of the differential link, every corner | at least 150 mV | 186 mV | fast | extracted pair |
+| the same over 8 mismatch samples | at least 150 mV | 200 mV | tt, sample 7 | extracted pair |
+| PRBS7 at ff, 1.08 V and 85 C | at least 150 mV | 186 mV | fast | extracted pair |
+| 20 ps of skew between the sources, same corner | at least 150 mV | 185 mV | fast | extracted pair |
+| unequal bonds at their own codes, same corner | at least 150 mV | 188 mV | fast | extracted pair |
+| 100 mV common-mode step, same corner | at least 150 mV, no bit flipped | 166 mV, 0 flipped | fast | extracted pair |
+| the pair link on the drawn pair alone (core.toml) | at least 150 mV | 186 mV | fast | extracted pair |
+| failures of the pair loader's testbench | 0 | 0 | tt | RTL and model |
+| unknown outputs after reset, pair loader | 0 | 0 | tt | RTL |
+| route violations, setup and hold slack of the pair loader | 0, at least 0 ns | 0, 13.34 ns, 0.077 ns | | routed |
+
+faintpad ends SIGNOFF OPEN, with the two receiver rows above, which the drawn receiver misses and which stand in `signoff/pending` with their best figures (`doc/design_notes.md`, "Drawn receiver"). core ends SIGNOFF OPEN with the LVS of the two reference pads, which signoff refuses for a cell with no device and which stand in `signoff/pending` with a 'tool:' reason. Every drawn cell, the receiver, the macro and the pair included, is clean in DRC and LVS, and the LEF items of faintpad and faintpad_pair pass. Rows that the specification does not name (the link at ff and 1.08 V, every receiver row and every pair row) are the project's own. The planted faults were all caught: code0 and code2 swapped in the core's wiring (LVS of fp_core), code_p and code_n crossed in the pair's top (LVS of faintpad_pair), the tail mirror at 1:1 in the drawing and schematic together (`rx_gain`, 0.77 at fast), one termination bar left out of the drawing and both schematics (`model_trim_proof`, 19.5 % at slow), a sweep commit that takes the code after a strobe of the same cycle (`loader_bench`, 8 failures) and a sweep commit that reaches both pads' loaders (`pair_loader_bench`, 848 failures). That `.ci/run`, in a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, took 2749 s of wall time on 8 cores, as it printed at its end. That is over the 30 minutes that CI is meant to take. The model bench (400 to 480 s at each corner, and again for the termination fault) and the pair's trim benches (230 to 340 s at each corner) take most of it.
 
 ## Corner crossings
 
@@ -143,7 +165,7 @@ The bank has seven 12 um cap_cmim units, each with its own 14 um bottom-plate sw
 
 ![faintpad](doc/faintpad_layout.png)
 
-`layout/draw_core.py` draws every cell with klayout.db and the kit's PCells, and `make layout` writes them to build/gds: fp_pad, the reference pads fp_refpad and fp_kitpad, fp_clamps, fp_term, fp_bank, the routed core fp_core, the receiver fp_rx and the macro faintpad. In faintpad the core sits at the lower left with the bank below the pad, and the receiver to its right on the same bottom edge, so the bank's vss strap runs on into the receiver's vss rail. The pad node leaves the pad's lead on TopMetal1 along the tops of the clamps' stacks and drops through a Metal2 to TopMetal1 stack into the receiver's protected input. vterm runs on Metal2 from the termination's bus to the top edge and to the receiver's reference input. The picture is made by `make layout-picture` (`layout/plot_layout.py`), with each layer in its own colour.
+`layout/draw_core.py` draws every cell with klayout.db and the kit's PCells, and `make layout` writes them to build/gds: fp_pad, the reference pads fp_refpad and fp_kitpad, fp_clamps, fp_term, fp_bank, the routed core fp_core, the receiver fp_rx, the macro faintpad and the pair faintpad_pair (see Differential pad pair). In faintpad the core sits at the lower left with the bank below the pad, and the receiver to its right on the same bottom edge, so the bank's vss strap runs on into the receiver's vss rail. The pad node leaves the pad's lead on TopMetal1 along the tops of the clamps' stacks and drops through a Metal2 to TopMetal1 stack into the receiver's protected input. vterm runs on Metal2 from the termination's bus to the top edge and to the receiver's reference input. The picture is made by `make layout-picture` (`layout/plot_layout.py`), with each layer in its own colour.
 
 The clamps sit in closed guard rings, P+ to vss round the NMOS and N+ in N-well to vdd round the PMOS, 4.26 um apart. The pad node reaches each clamp through an 8 um stack from Metal2 to TopMetal1 as wide as the clamp's two drain strips together, with vias filling every overlap. The termination's heads land on a 2.27 um Metal2 bus, which carries 4.54 mA by the process specification's figures against the 4 mA signal peak (SG13G2 Process Specification, section 2.15: 2 mA/um on Metal2 to Metal5, 0.4 mA per Via1 to Via4). `layout/measure_rules.py` measures these paths and rings on the drawn core:
 
