@@ -11,8 +11,8 @@ from measure.waves import MeasureError, crossings, exit_status, read
 MAX_DELAY = 200e-12
 
 
-def read_pattern(path):
-    """Bit time, start time, judged count and bits of the pattern file that the deck writes."""
+def pattern_fields(path):
+    """The 'name = value ...' lines of the pattern file that the deck writes, as lists of words."""
     try:
         with open(path) as handle:
             lines = [line.split("=", 1) for line in handle if line.strip()]
@@ -23,6 +23,12 @@ def read_pattern(path):
         if len(line) != 2:
             raise MeasureError(f"{path}: a line is not 'name = value'")
         fields[line[0].strip()] = line[1].split()
+    return fields
+
+
+def read_pattern(path):
+    """Bit time, start time, judged count and bits of the pattern file that the deck writes."""
+    fields = pattern_fields(path)
     try:
         bit_time = float(fields["bit_time"][0])
         start = float(fields["start"][0])

@@ -6,7 +6,7 @@ import sys
 
 import numpy
 
-from measure.link import judge_bits, power, read_pattern
+from measure.link import judge_bits, pattern_fields, power, read_pattern
 from measure.waves import MeasureError, exit_status, read
 
 # Each pad carries half of the 200 mV differential swing
@@ -17,14 +17,7 @@ MEAN_BITS = 2
 
 def read_extras(path):
     """Times of the common-mode step and of its return, and the codes loaded and committed, from the pattern file."""
-    fields = {}
-    try:
-        with open(path) as handle:
-            for line in handle:
-                name, _, value = line.partition("=")
-                fields[name.strip()] = value.split()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    fields = pattern_fields(path)
     try:
         step_at = [float(time) for time in fields["common_step_at"]]
         loaded = [int(float(code)) for code in fields["codes_loaded"]]

@@ -4,8 +4,8 @@ import argparse
 import os
 import sys
 
-from measure.reflect import choose, reflected_step, return_loss_db
-from measure.waves import exit_status, read
+from measure.reflect import choose, gamma_file, return_loss_db, step_file
+from measure.waves import exit_status
 
 CODES = 8
 SIDES = ("p", "n")
@@ -13,12 +13,7 @@ SIDES = ("p", "n")
 
 def side_steps(folder, side, vterm):
     """Peak and dynamic peak of each code's reflected step at one pad."""
-    found = []
-    for code in range(CODES):
-        path = os.path.join(folder, f"step_{side}_code{code}.txt")
-        waves = read(path, "time", f"v(src_{side})", f"v(in_{side})", f"v(far_{side})")
-        found.append(reflected_step(*waves, vterm))
-    return found
+    return [step_file(os.path.join(folder, f"step_{side}_code{code}.txt"), vterm, f"_{side}") for code in range(CODES)]
 
 
 def trim(folder, vterm):
@@ -32,7 +27,7 @@ def trim(folder, vterm):
 
 
 def differential_return_loss(folder, code_p, code_n):
-    return return_loss_db(*read(os.path.join(folder, f"gamma_p{code_p}_n{code_n}.txt"), "frequency", "gamma"))
+    return return_loss_db(*gamma_file(os.path.join(folder, f"gamma_p{code_p}_n{code_n}.txt")))
 
 
 def main(argv=None):

@@ -54,8 +54,9 @@ def return_loss_db(frequency, gamma, top=1.25e9):
     return float(numpy.min(-20 * numpy.log10(gamma[band])))
 
 
-def step_file(path, vterm):
-    time, source, line_in, line_far = read(path, "time", "v(src)", "v(in)", "v(far)")
+def step_file(path, vterm, suffix=""):
+    """suffix picks one pad's columns of a pair deck, such as "_p" for v(src_p)."""
+    time, source, line_in, line_far = read(path, "time", f"v(src{suffix})", f"v(in{suffix})", f"v(far{suffix})")
     return reflected_step(time, source, line_in, line_far, vterm)
 
 
