@@ -185,7 +185,7 @@ Our own rule measurement, `layout/measure_rules.py`, runs in `make layout` on ev
 
 ## Differential pad pair
 
-faintpad_pair is the differential version for a link whose far end drives a pair. It holds two pad cores, pad_p and pad_n, each with its own 50 ohm termination to vterm, so each pad stays matched to its own single-ended wave (100 ohm differential, with the common mode terminated too), and one fp_rx between them that compares pad_p with pad_n. outp is high when pad_p is above pad_n. The two cores are mirror images about the axis between the receiver's inputs, so the two pad routes are the same 105 um of 3 um TopMetal1 and their extracted pad nodes differ by 0.009 fF. One loader, fp_pair_loader, holds a code for each pad.
+faintpad_pair is the differential version for a link whose far end drives a pair. It holds two pad cores, pad_p and pad_n, each with its own 50 ohm termination to vterm, so each pad stays matched to its own single-ended wave (100 ohm differential, with the common mode terminated too), and one fp_rx between them that compares pad_p with pad_n. outp is high when pad_p is above pad_n. The two cores are mirror images about the axis between the receiver's inputs, so the two pad routes are the same 105 um of 3 um TopMetal1 and their extracted pad nodes differ by 0.009 fF (118.674 and 118.665 fF, `signoff extract signoff/core.toml faintpad_pair` on 2026-12-25 at commit ea1d4cf, layout extraction). One loader, fp_pair_loader, holds a code for each pad.
 
 ```
  source p --- bond --- pad_p --+-- fp_core (pad, clamps, term to vterm, bank) <-- code_p <--+
@@ -212,7 +212,7 @@ The pair is 385.0 um wide and 95.9 um high. Its pins are on the edges, except th
 
 fp_pairwell, the level that the pair's benches place, adds each well's junction to the substrate as ddnwpsub with the drawn size (5223.41 um2 and 303.08 um each), which `tests/test_padwell_size.py` holds. The LEF (build/lef/faintpad_pair.lef) obstructs the whole pair on Metal1 to TopMetal2 and marks both well pins to leave open.
 
-`rtl/fp_pair_loader.sv` has the single loader's tester interface plus side, and places two fp_loader. The serial load shifts six bits, code_p first and MSB first, and a commit outside sweep mode stores both codes. side is read on the edge where sweep mode begins and names the pad that the sweep trims (0 for pad_p). From that edge to the edge where sweep mode ends, commit and strobe reach only the swept pad's loader, so the other pad keeps its code through the whole sweep. Reset sets both codes to 100. The routed pair loader has 156 cells of sg13g2_stdcell in 2498.4 um^2.
+`rtl/fp_pair_loader.sv` has the single loader's tester interface plus side, and places two fp_loader. The serial load shifts six bits, code_p first and MSB first, and a commit outside sweep mode stores both codes. side is read on the edge where sweep mode begins and names the pad that the sweep trims (0 for pad_p). From that edge to the edge where sweep mode ends, commit and strobe reach only the swept pad's loader, so the other pad keeps its code through the whole sweep. Reset sets both codes to 100. The routed pair loader has 156 cells of sg13g2_stdcell in 2498.4 um^2 (`pair_loader_flow` in the CI run of the Results section).
 
 The tester trims pad_p and then pad_n, each by the single pad's procedure with the other pad's source resting at vterm:
 
@@ -223,7 +223,7 @@ The tester trims pad_p and then pad_n, each by the single pad's procedure with t
 
 `pair_loader_sim` runs this procedure in cocotb on two channel models with 1 and 3 nH bonds, with a Python reference of the pair loader's rules compared on every clock. Its directed cases trim both pads and measure both again, load the two codes serially and read them back on sdo, trim both again with 111 111 waiting in the shift register, change side during a sweep, commit in sweep mode with each side, load serially between the two sweeps, reset during the second sweep and commit on the edges where sweep mode begins and ends. `pair_loader_reset` and `pair_loader_flow` run the single loader's scripts (`benches/loader_reset.sh` and `benches/loader_flow.sh`) on the pair loader, whose flow settings (`flow/fp_pair_loader/config.mk`) take fp_loader's and change only the design and its sources. `benches/loader_sim.py` runs either testbench.
 
-The pair's benches place the extracted pair. `pair_trim_1mm`, `pair_trim_3mm` and `pair_trim_unequal` sweep each pad in turn with the other pad's source at rest, pad_n's sweep holding pad_p at the reset code 100. The tester holds pad_p at its trimmed code there instead, and at tt holding code 000 moved pad_n's peaks by at most 0.0006 points. `pair_trim_3mm` also runs the differential reflection of all 64 code pairs with antiphase sources and reports the return loss at the pair of codes that the trim picks. `pair_link` loads code 101 on both pads through fp_pair_loader in d_cosim and sends 100 mV on each pad in antiphase through 3 mm bonds, 24 bits of which 16 are judged (135 and 127 for PRBS7). The skew, unequal-bond and common-mode cases run at ff, 1.08 V and 85 C, where the single pad's link margin is smallest. The common-mode case steps both sources 100 mV up and back down six bits later, and counts judged bits whose output changes sign.
+The pair's benches place the extracted pair. `pair_trim_1mm`, `pair_trim_3mm` and `pair_trim_unequal` sweep each pad in turn with the other pad's source at rest, pad_n's sweep holding pad_p at the reset code 100. The tester holds pad_p at its trimmed code there instead, and at tt holding code 000 instead moved pad_n's peaks by at most 0.0006 points (`signoff sim signoff/faintpad.toml pair_trim_unequal --corner tt` with the hold code edited, 2026-12-25, extracted core and receiver with the schematic top). `pair_trim_3mm` also runs the differential reflection of all 64 code pairs with antiphase sources and reports the return loss at the pair of codes that the trim picks. `pair_link` loads code 101 on both pads through fp_pair_loader in d_cosim and sends 100 mV on each pad in antiphase through 3 mm bonds, 24 bits of which 16 are judged (135 and 127 for PRBS7). The skew, unequal-bond and common-mode cases run at ff, 1.08 V and 85 C, where the single pad's link margin is smallest. The common-mode case steps both sources 100 mV up and back down six bits later, and counts judged bits whose output changes sign.
 
 ## Files
 
