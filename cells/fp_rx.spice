@@ -12,14 +12,25 @@ XRinn inn gaten vss rppd w=4u l=0.5u
 XMinn gaten vss vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
 * Loads
-* 1.08 kohm drops 0.27 V at balance. More would buy gain with the next stage's tail headroom at
-* the slow corner and the headroom of its pair at ff with wcs passives, 1.08 V and 85 C.
-XRp vdd outp vss rppd w=1u l=4.05u
-XRn vdd outn vss rppd w=1u l=4.05u
+* 0.99 kohm drops 0.25 V under the 0.5 mA of both pairs. The cross-coupled pair below gives the gain
+* that longer loads would have bought, so the drop stays small enough for the next stage's tail at
+* the slow corner and its pair at ff with wcs passives, 1.08 V and 85 C.
+XRp vdd outp vss rppd w=1u l=3.7u
+XRn vdd outn vss rppd w=1u l=3.7u
 
 * Input pair
-XM1 outn gatep tail vss sg13_lv_nmos w=14.4u l=0.13u ng=8 ad=2.736p as=3.276p pd=17.44u ps=21.64u
-XM2 outp gaten tail vss sg13_lv_nmos w=14.4u l=0.13u ng=8 ad=2.736p as=3.276p pd=17.44u ps=21.64u
+* 10.8 um in four 2.7 um fingers at 0.41 mA: its Cgs and Cgd are most of the input capacitance, and
+* the cross-coupled pair makes up the gm that a narrower pair gives away.
+XM1 outn gatep tail vss sg13_lv_nmos w=10.8u l=0.13u ng=4 ad=2.052p as=2.862p pd=12.32u ps=18.32u
+XM2 outp gaten tail vss sg13_lv_nmos w=10.8u l=0.13u ng=4 ad=2.052p as=2.862p pd=12.32u ps=18.32u
+
+* Cross-coupled pair
+* A negative conductance of 0.44 of the loads' at typical (0.37 at fast, 0.54 at slow) on its own
+* 90 uA tail, which raises the gain by 1/(1 - gm*R) without a larger drop in the loads, and stays
+* well short of 1, where the stage would latch. 4 um in two fingers keeps its gate and drain capacitance on the
+* outputs small; wider devices gave more gain at DC but not at 1.25 GHz.
+XMx1 outp outn tailx vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMx2 outn outp tailx vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 * Input common mode
 * 100 kohm each, so the pad sees little of the replica below. The kit's rhigh sets no vmax, so
@@ -33,31 +44,35 @@ XRcmn gaten cm vss rhigh w=0.5u l=34u
 * Mref carries ibias below a copy of the pair at the same current density, so its drain sits at
 * the tail's voltage over corners and over the pad swing. The PMOS closes the mirror one Vsg above
 * that drain, which keeps the copy saturated at the fast corner, where the tail sits above the
-* mirror's gate. Its current, a tenth of ibias, returns through the one-finger bleed diode, so the
-* ratio is 50 tail fingers to the 10 fingers that carry ibias. The PMOS has its own well at ibias.
-XMrep ibias cm ref vss sg13_lv_nmos w=5.4u l=0.13u ng=3 ad=1.296p as=1.296p pd=8.64u ps=8.64u
+* mirror's gate. Its current returns through the bleed diode, a single 4.8 um finger that carries
+* about 3.4 % of ibias: the diode runs at another Vds than the reference, so its share moves over
+* corners, and a smaller share moves the tail less. The 46 tail fingers (38 for the pair, 8 for the
+* cross-coupled pair) over the 9 of the reference centre that error over the corners. The PMOS has
+* its own well at ibias.
+XMrep ibias cm ref vss sg13_lv_nmos w=4.8u l=0.13u ng=3 ad=1.152p as=1.152p pd=7.84u ps=7.84u
 XMref ref bias_gate vss vss sg13_lv_nmos w=86.4u l=0.3u ng=9 ad=17.86p as=17.86p pd=99.72u ps=99.72u
 XMshift bias_drive ref ibias ibias sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMbleed bias_drive bias_drive vss vss sg13_lv_nmos w=9.6u l=0.3u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u
+XMbleed bias_drive bias_drive vss vss sg13_lv_nmos w=4.8u l=0.3u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
 
 * Loop compensation
 * The mirror's loop closes through ibias and the bias node. It is broken between bias_drive and
 * bias_gate, which every parent joins, so rx_loop can inject there on an extraction too. 1 pF from
 * ibias to bias_drive gives 83 to 84 degrees of phase margin with 2 pF of bias line on the pin.
-XCc ibias bias_drive cap_cmim w=30u l=22.55u
+XCc ibias bias_drive cap_cmim w=31.25u l=21.65u
 
 * Bias decoupling
 * The pad moves the tail node, which reaches bias through the tail's drain overlap. 200 um^2 of
 * gate holds bias still at the bit rate and saves about 1 fF of input capacitance.
 XMcap vss bias_gate vss vss sg13_lv_nmos w=20u l=10u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
 
-* Tail, 5 x 100 uA
+* Tails, 38 and 8 fingers of 9.6 um
 * Short, wide fingers keep the tail's Vdsat low at the slow corner with less drain area on the
-* tail node than long ones, so the pad's Cgs stays bootstrapped.
+* tail node than long ones, so the pad's Cgs stays bootstrapped. The pair's tail carries about
+* 410 uA and the cross-coupled pair's about 90 uA, so the loads carry five times ibias in all.
 XMt1 tail bias_gate vss vss sg13_lv_nmos w=96u l=0.3u ng=10 ad=18.24p as=21.12p pd=99.8u ps=119.6u
 XMt2 tail bias_gate vss vss sg13_lv_nmos w=96u l=0.3u ng=10 ad=18.24p as=21.12p pd=99.8u ps=119.6u
 XMt3 tail bias_gate vss vss sg13_lv_nmos w=96u l=0.3u ng=10 ad=18.24p as=21.12p pd=99.8u ps=119.6u
-XMt4 tail bias_gate vss vss sg13_lv_nmos w=96u l=0.3u ng=10 ad=18.24p as=21.12p pd=99.8u ps=119.6u
-XMt5 tail bias_gate vss vss sg13_lv_nmos w=96u l=0.3u ng=10 ad=18.24p as=21.12p pd=99.8u ps=119.6u
+XMt4 tail bias_gate vss vss sg13_lv_nmos w=76.8u l=0.3u ng=8 ad=14.592p as=17.472p pd=79.84u ps=99.64u
+XMtx tailx bias_gate vss vss sg13_lv_nmos w=76.8u l=0.3u ng=8 ad=14.592p as=17.472p pd=79.84u ps=99.64u
 
 .ends fp_rx

@@ -558,16 +558,17 @@ def draw_bank():
 RX_SIZES = {
     "series_width": 4.0, "series_length": 0.5,
     "protect_width": 2.0, "protect_length": 0.13, "protect_fingers": 2,
-    "load_width": 1.0, "load_length": 4.05,
-    "pair_width": 14.4, "pair_length": 0.13, "pair_fingers": 8,
+    "load_width": 1.0, "load_length": 3.7,
+    "pair_width": 10.8, "pair_length": 0.13, "pair_fingers": 4,
+    "cross_width": 4.0, "cross_length": 0.13, "cross_fingers": 2,
     "cm_width": 0.5, "cm_length": 34.0,
-    "replica_width": 5.4, "replica_length": 0.13, "replica_fingers": 3,
+    "replica_width": 4.8, "replica_length": 0.13, "replica_fingers": 3,
     "ref_width": 86.4, "ref_length": 0.3, "ref_fingers": 9,
     "shift_width": 8.0, "shift_length": 1.0, "shift_fingers": 2,
-    "bleed_width": 9.6, "bleed_length": 0.3, "bleed_fingers": 1,
-    "mim_width": 30.0, "mim_length": 22.55,
+    "bleed_width": 4.8, "bleed_length": 0.3, "bleed_fingers": 1,
+    "mim_width": 31.25, "mim_length": 21.65,
     "decap_width": 20.0, "decap_length": 10.0,
-    "tail_width": 96.0, "tail_length": 0.3, "tail_fingers": 10, "tail_units": 5,
+    "tail_finger_width": 9.6, "tail_length": 0.3, "tail_fingers": 38, "cross_tail_fingers": 8,
 }
 RING = 0.6          # width of the substrate and guard rings
 CHUNK_GAP = 0.5     # diffusion gap between the pieces of one row
@@ -669,22 +670,24 @@ def tie_ring(cell, left, bottom, right, top):
 
 
 def tail_row_order(sizes):
-    """Pieces of the tail row from left to right: the bleed diode in the middle, the reference spread evenly."""
+    """Pieces of the tail row from left to right: the bleed diode in the middle, the reference and the
+    cross-coupled pair's tail each spread evenly, the pair's tail in the slots left."""
     def pieces(fingers):
         return [2] * (fingers // 2) + [1] * (fingers % 2)
 
-    tail = pieces(sizes["tail_fingers"] * sizes["tail_units"])
-    reference = pieces(sizes["ref_fingers"])
+    tail = pieces(sizes["tail_fingers"])
+    spread = [("ref", pieces(sizes["ref_fingers"])), ("cross", pieces(sizes["cross_tail_fingers"]))]
     bleed = pieces(sizes["bleed_fingers"])
-    count = len(tail) + len(reference) + len(bleed)
+    count = len(tail) + len(bleed) + sum(len(parts) for _, parts in spread)
     slots = [None] * count
     start = count // 2 - len(bleed) // 2
     for index, fingers in enumerate(bleed):
         slots[start + index] = ("bleed", fingers)
-    for index, fingers in enumerate(sorted(reference)):
-        target = (index + 0.5) * count / len(reference) - 0.5
-        free = min((slot for slot in range(count) if slots[slot] is None), key=lambda slot: abs(slot - target))
-        slots[free] = ("ref", fingers)
+    for role, parts in spread:
+        for index, fingers in enumerate(sorted(parts)):
+            target = (index + 0.5) * count / len(parts) - 0.5
+            free = min((slot for slot in range(count) if slots[slot] is None), key=lambda slot: abs(slot - target))
+            slots[free] = (role, fingers)
     for slot in range(count):
         if slots[slot] is None:
             slots[slot] = ("tail", tail.pop())
@@ -701,19 +704,22 @@ def draw_rx():
     row_y = 3.2
     row_left = 2.0
     widths = {
-        "tail": sizes["tail_width"] / sizes["tail_fingers"],
+        "tail": sizes["tail_finger_width"],
+        "cross": sizes["tail_finger_width"],
         "ref": sizes["ref_width"] / sizes["ref_fingers"],
         "bleed": sizes["bleed_width"] / sizes["bleed_fingers"],
     }
-    lengths = {"tail": sizes["tail_length"], "ref": sizes["ref_length"], "bleed": sizes["bleed_length"]}
+    lengths = {"tail": sizes["tail_length"], "cross": sizes["tail_length"], "ref": sizes["ref_length"],
+               "bleed": sizes["bleed_length"]}
     order = tail_row_order(sizes)
     order = [("dummy", 2, order[0][0])] + [(role, fingers, role) for role, fingers in order] + \
             [("dummy", 2, order[-1][0])]
     tallest = max(widths.values())
     if min(widths.values()) < 4.3:
         fail("fp_rx: tail row fingers under 4.3 um leave no room for its three buses")
-    # A 1 um tail bus with 1.4 um to the reference bus keeps the tail node light
+    # A 1 um tail bus, 0.5 um from the cross-coupled pair's tail bus, keeps the tail node light
     tail_bus = (row_y + 0.3, row_y + 1.3)
+    cross_bus = (row_y + 1.8, row_y + 2.3)
     ref_bus = (row_y + 2.7, row_y + 3.2)
     drive_bus = (row_y + 3.6, row_y + 4.1)
     strap = row_y + tallest + 0.12
@@ -733,6 +739,8 @@ def draw_rx():
                 box(cell, METAL1, sx - 0.08, rail_top - 0.2, sx + 0.08, row_y + 0.1)
             elif role == "tail":
                 strip_vias(cell, sx, *tail_bus)
+            elif role == "cross":
+                strip_vias(cell, sx, *cross_bus)
             elif role == "ref":
                 strip_vias(cell, sx, ref_bus[0], ref_bus[1])
             else:
@@ -755,12 +763,14 @@ def draw_rx():
                 centre = (left + right) / 2
                 box(cell, CONT, centre - 0.08, strap + 0.17, centre + 0.08, strap + 0.33)
             box(cell, GATPOLY, mos.gate(0)[0], strap, mos.gate(mos.fingers - 1)[1], strap + 0.5)
-    gate_pieces = [mos for role, mos in row if role in ("tail", "ref")]
+    gate_pieces = [mos for role, mos in row if role in ("tail", "cross", "ref")]
     box(cell, METAL1, gate_pieces[0].x, line[0], gate_pieces[-1].right, line[1])
     box(cell, METAL2, row_left, tail_bus[0], row_right, tail_bus[1])
+    box(cell, METAL2, row_left, cross_bus[0], row_right, cross_bus[1])
     box(cell, METAL2, row_left, ref_bus[0], row_right, ref_bus[1])
     box(cell, METAL2, row_left, drive_bus[0], row_right, drive_bus[1])
     label(cell, METAL2, "tail", row_left + 0.5, sum(tail_bus) / 2)
+    label(cell, METAL2, "tailx", row_left + 0.5, sum(cross_bus) / 2)
     label(cell, METAL2, "ref", row_left + 0.5, sum(ref_bus) / 2)
 
     # Dummies to the rail through Metal3 where the row's buses are in the way
@@ -853,8 +863,9 @@ def draw_rx():
 
     # Input pair, ABAB BABA by drain strip, sources at both ends, one dummy piece each side
     pair_fingers = sizes["pair_fingers"]
-    if pair_fingers % 2:
-        fail("fp_rx: the common-centroid pair needs an even finger count")
+    if pair_fingers % 4:
+        fail("fp_rx: the common-centroid pair needs a finger count divisible by four, so each half holds "
+             "as many drains of one device as of the other")
     pair_width = sizes["pair_width"] / pair_fingers
     pair_length = sizes["pair_length"]
     left_dummy = Mos(cell, "nmos", pair_width, pair_length, 2, x_p + 1.0, pair_y)
@@ -903,6 +914,33 @@ def draw_rx():
         cuts(cell, VIA2, 0.19, 0.5, strap_x + 0.1, tail_bus[0] + 0.1, strap_x + 0.9, tail_bus[1] - 0.1)
         cuts(cell, VIA2, 0.19, 0.5, strap_x + 0.1, pair_tail[0] + 0.1, strap_x + 0.9, pair_tail[1] - 0.1)
 
+    # Cross-coupled pair right of the input pair, in its row, on its own tail bus
+    # Fingers A A B B: A (strip 1) drains into outp with its gates on outn, B (strip 3) the other way.
+    # Each device's gates are joined below the row and climb on Metal3 to the other output.
+    cross_fingers = sizes["cross_fingers"]
+    cross_strap = right_dummy.right + 0.5
+    cross = Mos(cell, "nmos", sizes["cross_width"] / cross_fingers, sizes["cross_length"], 2 * cross_fingers,
+                cross_strap + 1.8, pair_y)
+    cross_bar = (pair_y + 0.2, cross.top - 0.2)
+    devices = (("outp", "outn"), ("outn", "outp"))
+    for device, (drain_net, gate_net) in enumerate(devices):
+        gates = [cross.gate_centre(device * cross_fingers + index) for index in range(cross_fingers)]
+        for index in range(cross_fingers):
+            gate_contact_below(cell, cross, device * cross_fingers + index)
+        box(cell, METAL1, gates[0] - 0.08, pair_y - 0.6, gates[-1] + 0.08, pair_y - 0.34)
+        drain = cross.strip(device * cross_fingers + 1)
+        box(cell, METAL1, drain - 0.08, cross.top - 0.1, drain + 0.08, out_y[drain_net])
+        via1(cell, drain, out_y[drain_net])
+        via12(cell, drain, pair_y - 0.47)
+        box(cell, METAL3, drain - 0.15, pair_y - 0.615, drain + 0.15, out_y[gate_net] + 0.145)
+        via2(cell, drain, out_y[gate_net])
+    for index in range(0, 2 * cross_fingers + 1, 2):
+        strip_vias(cell, cross.strip(index), *cross_bar)
+    box(cell, METAL2, cross_strap, cross_bar[0], cross.strip(2 * cross_fingers) + 0.145, cross_bar[1])
+    box(cell, METAL3, cross_strap, cross_bus[0], cross_strap + 1.0, cross_bar[1])
+    cuts(cell, VIA2, 0.19, 0.5, cross_strap + 0.1, cross_bus[0] + 0.1, cross_strap + 0.9, cross_bus[1] - 0.1)
+    cuts(cell, VIA2, 0.19, 0.5, cross_strap + 0.1, cross_bar[0] + 0.1, cross_strap + 0.9, cross_bar[1] - 0.1)
+
     # Loads side by side over the pair, each reached on Metal3
     load_width = sizes["load_width"]
     load_length = sizes["load_length"]
@@ -922,15 +960,22 @@ def draw_rx():
 
     # Outputs to the right edge on Metal4
     out_start = pair.strip(1) - 0.145
-    out_end = right_dummy.right + 0.6
+    out_end = cross.right + 0.6
     for net, y in out_y.items():
         box(cell, METAL2, out_start, y - 0.2, out_end + 0.145, y + 0.2)
         via23(cell, out_end, y)
 
+    # Substrate tie between the cross-coupled pair and the replica, which lies farthest from the rings
+    substrate_x = out_end + 0.9
+    place(cell, pcell("ptap1", w="1u", l="1u"), substrate_x, pair_y + 0.4)
+    via12(cell, substrate_x + 0.5, pair_y + 0.9)
+    box(cell, METAL3, substrate_x + 0.35, 1.0, substrate_x + 0.65, pair_y + 1.045)
+    via2(cell, substrate_x + 0.5, 1.0)
+
     # Replica of the pair's device, in the pair's row
     replica_fingers = sizes["replica_fingers"]
     replica = Mos(cell, "nmos", sizes["replica_width"] / replica_fingers, sizes["replica_length"],
-                  replica_fingers, out_end + 1.5, pair_y)
+                  replica_fingers, substrate_x + 2.0, pair_y)
     ref_bar = (pair_y + 0.3, pair_y + 0.8)
     ibias_y = replica.top + 0.55
     for index in range(replica_fingers + 1):
