@@ -38,7 +38,7 @@ Xwireny outny 0 cparasitic c=10f
 
 .control
 
-* Devices judged for headroom: each receiver's input pair, cross-coupled pair and both tails
+* Devices judged for headroom: each receiver's input pair, cross-coupled pair and their tails
 * They are found by their terminals in the netlist that ngspice runs, because an extraction
 * renumbers them, splits them into fingers and may swap drain and source.
 listing e > rx_listing.txt
@@ -46,15 +46,15 @@ set pair = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate xrx.gatep -
 set tail = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate bias --channel xrx.tail 0` )
 set next_pair = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate xnext.gatep --gate xnext.gaten --channel xnext.tail any` )
 set next_tail = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate biasn --channel xnext.tail 0` )
-set cross = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate outp --gate outn --channel xrx.tailx any` )
-set cross_tail = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate bias --channel xrx.tailx 0` )
-set next_cross = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate nextp --gate nextn --channel xnext.tailx any` )
-set next_cross_tail = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate biasn --channel xnext.tailx 0` )
+set cross = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate outn --channel xrx.tailx1 any` `python3 $ROOT/measure/devices.py rx_listing.txt --gate outp --channel xrx.tailx2 any` )
+set cross_tail = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate bias --channel xrx.tailx1 0` `python3 $ROOT/measure/devices.py rx_listing.txt --gate bias --channel xrx.tailx2 0` )
+set next_cross = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate nextn --channel xnext.tailx1 any` `python3 $ROOT/measure/devices.py rx_listing.txt --gate nextp --channel xnext.tailx2 any` )
+set next_cross_tail = ( `python3 $ROOT/measure/devices.py rx_listing.txt --gate biasn --channel xnext.tailx1 0` `python3 $ROOT/measure/devices.py rx_listing.txt --gate biasn --channel xnext.tailx2 0` )
 if $#pair < 2 or $#tail < 1 or $#next_pair < 2 or $#next_tail < 1
   echo ERROR: the pair or the tail of a receiver was not found in the listing
   quit 1
 end
-if $#cross < 2 or $#cross_tail < 1 or $#next_cross < 2 or $#next_cross_tail < 1
+if $#cross < 2 or $#cross_tail < 2 or $#next_cross < 2 or $#next_cross_tail < 2
   echo ERROR: the cross-coupled pair or its tail of a receiver was not found in the listing
   quit 1
 end
@@ -99,13 +99,14 @@ foreach step 0 0.1 -0.1
     let out_swing_mv = 1000*(v(outp) - v(outn))
   end
 
-  foreach dev $next_pair $next_tail $next_cross_tail
+  foreach dev $next_pair $next_tail
     let next_sat_margin_mv = min(next_sat_margin_mv, 1000*(abs(@{$dev}[vds]) - @{$dev}[vdss]))
   end
-  * The next stage's cross-coupled pair is judged at balance: at the swing's extremes that stage
-  * switches fully and the pair's on side leaves saturation by design.
+  * The next stage's cross-coupled pair and its tails are judged at balance: at the swing's extremes
+  * that stage switches fully, each cross device's source follows its gate, and the low side's
+  * device and tail leave saturation by design.
   if $step = 0
-    foreach dev $next_cross
+    foreach dev $next_cross $next_cross_tail
       let next_sat_margin_mv = min(next_sat_margin_mv, 1000*(abs(@{$dev}[vds]) - @{$dev}[vdss]))
     end
   end

@@ -25,12 +25,17 @@ XM1 outn gatep tail vss sg13_lv_nmos w=10.8u l=0.13u ng=4 ad=2.052p as=2.862p pd
 XM2 outp gaten tail vss sg13_lv_nmos w=10.8u l=0.13u ng=4 ad=2.052p as=2.862p pd=12.32u ps=18.32u
 
 * Cross-coupled pair
-* A negative conductance of 0.44 of the loads' at typical (0.37 at fast, 0.54 at slow) on its own
-* 90 uA tail, which raises the gain by 1/(1 - gm*R) without a larger drop in the loads, and stays
-* well short of 1, where the stage would latch. 4 um in two fingers keeps its gate and drain capacitance on the
-* outputs small; wider devices gave more gain at DC but not at 1.25 GHz.
-XMx1 outp outn tailx vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMx2 outn outp tailx vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* Each device has a tail of its own (about 45 uA), and the two sources meet through 200 fF and
+* 4 kohm. Above some 100 MHz the capacitor joins the sources and the pair is a negative conductance
+* of 0.4 to 0.6 of the loads' (well short of 1, where the stage would latch) in series with a negative
+* capacitance that takes back part of the outputs' load, which raises the gain at 1.25 GHz without a
+* larger drop in the loads. At DC only the 4 kohm joins them, which holds the DC gain near the plain
+* stage's, so a long run of equal bits does not drive the next stage's pair out of saturation.
+* 8 um in four fingers keeps Vgs low enough for each tail to stay saturated over the pad swing.
+XMx1 outp outn tailx1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XMx2 outn outp tailx2 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XCs tailx2 tailx1 cap_cmim w=11.55u l=11.55u
+XRs tailx1 tailx2 vss rppd w=0.5u l=7.6u
 
 * Input common mode
 * 100 kohm each, so the pad sees little of the replica below. The kit's rhigh sets no vmax, so
@@ -46,7 +51,7 @@ XRcmn gaten cm vss rhigh w=0.5u l=34u
 * that drain, which keeps the copy saturated at the fast corner, where the tail sits above the
 * mirror's gate. Its current returns through the bleed diode, a single 4.8 um finger that carries
 * about 3.4 % of ibias: the diode runs at another Vds than the reference, so its share moves over
-* corners, and a smaller share moves the tail less. The 46 tail fingers (38 for the pair, 8 for the
+* corners, and a smaller share moves the tail less. The 45 tail fingers (37 for the pair, 8 for the
 * cross-coupled pair) over the 9 of the reference centre that error over the corners. The PMOS has
 * its own well at ibias.
 XMrep ibias cm ref vss sg13_lv_nmos w=4.8u l=0.13u ng=3 ad=1.152p as=1.152p pd=7.84u ps=7.84u
@@ -63,16 +68,18 @@ XCc ibias bias_drive cap_cmim w=31.25u l=21.65u
 * Bias decoupling
 * The pad moves the tail node, which reaches bias through the tail's drain overlap. 200 um^2 of
 * gate holds bias still at the bit rate and saves about 1 fF of input capacitance.
-XMcap vss bias_gate vss vss sg13_lv_nmos w=20u l=10u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+XMcap vss bias_gate vss vss sg13_lv_nmos w=28u l=7.15u ng=1 ad=9.52p as=9.52p pd=56.68u ps=56.68u
 
-* Tails, 38 and 8 fingers of 9.6 um
+* Tails, 37 fingers of 9.6 um for the pair and 4 for each device of the cross-coupled pair
 * Short, wide fingers keep the tail's Vdsat low at the slow corner with less drain area on the
 * tail node than long ones, so the pad's Cgs stays bootstrapped. The pair's tail carries about
-* 410 uA and the cross-coupled pair's about 90 uA, so the loads carry five times ibias in all.
+* 410 uA and the cross-coupled pair's tails about 45 uA each, so the loads carry five times ibias
+* in all.
 XMt1 tail bias_gate vss vss sg13_lv_nmos w=96u l=0.3u ng=10 ad=18.24p as=21.12p pd=99.8u ps=119.6u
 XMt2 tail bias_gate vss vss sg13_lv_nmos w=96u l=0.3u ng=10 ad=18.24p as=21.12p pd=99.8u ps=119.6u
 XMt3 tail bias_gate vss vss sg13_lv_nmos w=96u l=0.3u ng=10 ad=18.24p as=21.12p pd=99.8u ps=119.6u
-XMt4 tail bias_gate vss vss sg13_lv_nmos w=76.8u l=0.3u ng=8 ad=14.592p as=17.472p pd=79.84u ps=99.64u
-XMtx tailx bias_gate vss vss sg13_lv_nmos w=76.8u l=0.3u ng=8 ad=14.592p as=17.472p pd=79.84u ps=99.64u
+XMt4 tail bias_gate vss vss sg13_lv_nmos w=67.2u l=0.3u ng=7 ad=14.208p as=14.208p pd=79.76u ps=79.76u
+XMtx1 tailx1 bias_gate vss vss sg13_lv_nmos w=38.4u l=0.3u ng=4 ad=7.296p as=10.176p pd=39.92u ps=59.72u
+XMtx2 tailx2 bias_gate vss vss sg13_lv_nmos w=38.4u l=0.3u ng=4 ad=7.296p as=10.176p pd=39.92u ps=59.72u
 
 .ends fp_rx

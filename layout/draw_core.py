@@ -560,15 +560,16 @@ RX_SIZES = {
     "protect_width": 2.0, "protect_length": 0.13, "protect_fingers": 2,
     "load_width": 1.0, "load_length": 3.7,
     "pair_width": 10.8, "pair_length": 0.13, "pair_fingers": 4,
-    "cross_width": 4.0, "cross_length": 0.13, "cross_fingers": 2,
+    "cross_width": 8.0, "cross_length": 0.13, "cross_fingers": 4,
+    "cross_cap_side": 11.55, "cross_res_width": 0.5, "cross_res_length": 7.6,
     "cm_width": 0.5, "cm_length": 34.0,
     "replica_width": 4.8, "replica_length": 0.13, "replica_fingers": 3,
     "ref_width": 86.4, "ref_length": 0.3, "ref_fingers": 9,
     "shift_width": 8.0, "shift_length": 1.0, "shift_fingers": 2,
     "bleed_width": 4.8, "bleed_length": 0.3, "bleed_fingers": 1,
     "mim_width": 31.25, "mim_length": 21.65,
-    "decap_width": 20.0, "decap_length": 10.0,
-    "tail_finger_width": 9.6, "tail_length": 0.3, "tail_fingers": 38, "cross_tail_fingers": 8,
+    "decap_width": 28.0, "decap_length": 7.15,
+    "tail_finger_width": 9.6, "tail_length": 0.3, "tail_fingers": 37, "cross_tail_fingers": 4,
 }
 RING = 0.6          # width of the substrate and guard rings
 CHUNK_GAP = 0.5     # diffusion gap between the pieces of one row
@@ -671,12 +672,13 @@ def tie_ring(cell, left, bottom, right, top):
 
 def tail_row_order(sizes):
     """Pieces of the tail row from left to right: the bleed diode in the middle, the reference and the
-    cross-coupled pair's tail each spread evenly, the pair's tail in the slots left."""
+    cross-coupled pair's two tails each spread evenly, the pair's tail in the slots left."""
     def pieces(fingers):
         return [2] * (fingers // 2) + [1] * (fingers % 2)
 
     tail = pieces(sizes["tail_fingers"])
-    spread = [("ref", pieces(sizes["ref_fingers"])), ("cross", pieces(sizes["cross_tail_fingers"]))]
+    spread = [("ref", pieces(sizes["ref_fingers"])), ("cross1", pieces(sizes["cross_tail_fingers"])),
+              ("cross2", pieces(sizes["cross_tail_fingers"]))]
     bleed = pieces(sizes["bleed_fingers"])
     count = len(tail) + len(bleed) + sum(len(parts) for _, parts in spread)
     slots = [None] * count
@@ -705,23 +707,25 @@ def draw_rx():
     row_left = 2.0
     widths = {
         "tail": sizes["tail_finger_width"],
-        "cross": sizes["tail_finger_width"],
+        "cross1": sizes["tail_finger_width"],
+        "cross2": sizes["tail_finger_width"],
         "ref": sizes["ref_width"] / sizes["ref_fingers"],
         "bleed": sizes["bleed_width"] / sizes["bleed_fingers"],
     }
-    lengths = {"tail": sizes["tail_length"], "cross": sizes["tail_length"], "ref": sizes["ref_length"],
-               "bleed": sizes["bleed_length"]}
+    lengths = {"tail": sizes["tail_length"], "cross1": sizes["tail_length"], "cross2": sizes["tail_length"],
+               "ref": sizes["ref_length"], "bleed": sizes["bleed_length"]}
     order = tail_row_order(sizes)
     order = [("dummy", 2, order[0][0])] + [(role, fingers, role) for role, fingers in order] + \
             [("dummy", 2, order[-1][0])]
     tallest = max(widths.values())
-    if min(widths.values()) < 4.3:
-        fail("fp_rx: tail row fingers under 4.3 um leave no room for its three buses")
-    # A 1 um tail bus, 0.5 um from the cross-coupled pair's tail bus, keeps the tail node light
+    if min(widths.values()) < 4.7:
+        fail("fp_rx: tail row fingers under 4.7 um leave no room for its five buses")
+    # A 1 um tail bus, 0.5 um from the cross-coupled tails' buses, keeps the tail node light; the
+    # drive bus runs on top, so the compensation MIM's riser leaves it crossing no other bus
     tail_bus = (row_y + 0.3, row_y + 1.3)
-    cross_bus = (row_y + 1.8, row_y + 2.3)
-    ref_bus = (row_y + 2.7, row_y + 3.2)
-    drive_bus = (row_y + 3.6, row_y + 4.1)
+    cross_bus = {"cross1": (row_y + 1.8, row_y + 2.3), "cross2": (row_y + 2.7, row_y + 3.2)}
+    ref_bus = (row_y + 3.6, row_y + 4.1)
+    drive_bus = (row_y + 4.5, row_y + 5.0)
     strap = row_y + tallest + 0.12
     line = (strap + 0.12, strap + 0.38)
     x = row_left
@@ -739,8 +743,8 @@ def draw_rx():
                 box(cell, METAL1, sx - 0.08, rail_top - 0.2, sx + 0.08, row_y + 0.1)
             elif role == "tail":
                 strip_vias(cell, sx, *tail_bus)
-            elif role == "cross":
-                strip_vias(cell, sx, *cross_bus)
+            elif role in cross_bus:
+                strip_vias(cell, sx, *cross_bus[role])
             elif role == "ref":
                 strip_vias(cell, sx, ref_bus[0], ref_bus[1])
             else:
@@ -763,14 +767,16 @@ def draw_rx():
                 centre = (left + right) / 2
                 box(cell, CONT, centre - 0.08, strap + 0.17, centre + 0.08, strap + 0.33)
             box(cell, GATPOLY, mos.gate(0)[0], strap, mos.gate(mos.fingers - 1)[1], strap + 0.5)
-    gate_pieces = [mos for role, mos in row if role in ("tail", "cross", "ref")]
+    gate_pieces = [mos for role, mos in row if role in ("tail", "cross1", "cross2", "ref")]
     box(cell, METAL1, gate_pieces[0].x, line[0], gate_pieces[-1].right, line[1])
     box(cell, METAL2, row_left, tail_bus[0], row_right, tail_bus[1])
-    box(cell, METAL2, row_left, cross_bus[0], row_right, cross_bus[1])
+    for bus in cross_bus.values():
+        box(cell, METAL2, row_left, bus[0], row_right, bus[1])
     box(cell, METAL2, row_left, ref_bus[0], row_right, ref_bus[1])
     box(cell, METAL2, row_left, drive_bus[0], row_right, drive_bus[1])
     label(cell, METAL2, "tail", row_left + 0.5, sum(tail_bus) / 2)
-    label(cell, METAL2, "tailx", row_left + 0.5, sum(cross_bus) / 2)
+    label(cell, METAL2, "tailx1", row_left + 0.5, sum(cross_bus["cross1"]) / 2)
+    label(cell, METAL2, "tailx2", row_left + 0.5, sum(cross_bus["cross2"]) / 2)
     label(cell, METAL2, "ref", row_left + 0.5, sum(ref_bus) / 2)
 
     # Dummies to the rail through Metal3 where the row's buses are in the way
@@ -914,32 +920,69 @@ def draw_rx():
         cuts(cell, VIA2, 0.19, 0.5, strap_x + 0.1, tail_bus[0] + 0.1, strap_x + 0.9, tail_bus[1] - 0.1)
         cuts(cell, VIA2, 0.19, 0.5, strap_x + 0.1, pair_tail[0] + 0.1, strap_x + 0.9, pair_tail[1] - 0.1)
 
-    # Cross-coupled pair right of the input pair, in its row, on its own tail bus
-    # Fingers A A B B: A (strip 1) drains into outp with its gates on outn, B (strip 3) the other way.
-    # Each device's gates are joined below the row and climb on Metal3 to the other output.
+    # Cross-coupled pair right of the input pair, in its row, one device beside the other
+    # Device 1 drains into outp with its gates on outn, device 2 the other way. Each device's gates
+    # are joined below the row and climb on Metal3 to the other output. Each device's sources reach
+    # its own tail bus on a Metal3 strap beside it; the straps carry the 4 kohm between the sources
+    # above the outputs, and stacks up to the 200 fF MIM above that (Metal5 for device 1's sources,
+    # TopMetal1 for device 2's).
     cross_fingers = sizes["cross_fingers"]
-    cross_strap = right_dummy.right + 0.5
-    cross = Mos(cell, "nmos", sizes["cross_width"] / cross_fingers, sizes["cross_length"], 2 * cross_fingers,
-                cross_strap + 1.8, pair_y)
-    cross_bar = (pair_y + 0.2, cross.top - 0.2)
-    devices = (("outp", "outn"), ("outn", "outp"))
-    for device, (drain_net, gate_net) in enumerate(devices):
-        gates = [cross.gate_centre(device * cross_fingers + index) for index in range(cross_fingers)]
+    cross_width = sizes["cross_width"] / cross_fingers
+    strap = {"cross1": right_dummy.right + 0.5}
+    cross = {"cross1": Mos(cell, "nmos", cross_width, sizes["cross_length"], cross_fingers,
+                           strap["cross1"] + 1.8, pair_y)}
+    res_width = sizes["cross_res_width"]
+    res_length = sizes["cross_res_length"]
+    # The resistor lies rotated between the straps, its heads on their centres
+    strap["cross2"] = strap["cross1"] + res_length + 2 * 0.28
+    device_width = cross_fingers * (sizes["cross_length"] + 0.38) + 0.3
+    cross["cross2"] = Mos(cell, "nmos", cross_width, sizes["cross_length"], cross_fingers,
+                          snap(strap["cross2"] - 0.5 - device_width), pair_y)
+    if cross["cross2"].x < cross["cross1"].right + 0.5:
+        fail("fp_rx: the cross-coupled pair's resistor is too short to leave room between its two devices")
+    nets = {"cross1": ("outp", "outn"), "cross2": ("outn", "outp")}
+    res_y = pair_y + 6.5
+    stack_y = pair_y + 7.3
+    for role, mos in cross.items():
+        drain_net, gate_net = nets[role]
         for index in range(cross_fingers):
-            gate_contact_below(cell, cross, device * cross_fingers + index)
-        box(cell, METAL1, gates[0] - 0.08, pair_y - 0.6, gates[-1] + 0.08, pair_y - 0.34)
-        drain = cross.strip(device * cross_fingers + 1)
-        box(cell, METAL1, drain - 0.08, cross.top - 0.1, drain + 0.08, out_y[drain_net])
-        via1(cell, drain, out_y[drain_net])
-        via12(cell, drain, pair_y - 0.47)
-        box(cell, METAL3, drain - 0.15, pair_y - 0.615, drain + 0.15, out_y[gate_net] + 0.145)
-        via2(cell, drain, out_y[gate_net])
-    for index in range(0, 2 * cross_fingers + 1, 2):
-        strip_vias(cell, cross.strip(index), *cross_bar)
-    box(cell, METAL2, cross_strap, cross_bar[0], cross.strip(2 * cross_fingers) + 0.145, cross_bar[1])
-    box(cell, METAL3, cross_strap, cross_bus[0], cross_strap + 1.0, cross_bar[1])
-    cuts(cell, VIA2, 0.19, 0.5, cross_strap + 0.1, cross_bus[0] + 0.1, cross_strap + 0.9, cross_bus[1] - 0.1)
-    cuts(cell, VIA2, 0.19, 0.5, cross_strap + 0.1, cross_bar[0] + 0.1, cross_strap + 0.9, cross_bar[1] - 0.1)
+            gate_contact_below(cell, mos, index)
+        box(cell, METAL1, mos.gate_centre(0) - 0.08, pair_y - 0.6, mos.gate_centre(cross_fingers - 1) + 0.08,
+            pair_y - 0.34)
+        riser = mos.strip(cross_fingers // 2)
+        via12(cell, riser, pair_y - 0.47)
+        box(cell, METAL3, riser - 0.15, pair_y - 0.615, riser + 0.15, out_y[gate_net] + 0.145)
+        via2(cell, riser, out_y[gate_net])
+        bar = (pair_y + 0.2, mos.top - 0.2)
+        for index in range(cross_fingers + 1):
+            sx = mos.strip(index)
+            if index % 2:
+                box(cell, METAL1, sx - 0.08, mos.top - 0.1, sx + 0.08, out_y[drain_net])
+                via1(cell, sx, out_y[drain_net])
+            else:
+                strip_vias(cell, sx, *bar)
+        x = strap[role]
+        if role == "cross1":
+            box(cell, METAL2, x, bar[0], mos.strip(cross_fingers) + 0.145, bar[1])
+        else:
+            box(cell, METAL2, mos.strip(0) - 0.145, bar[0], x + 1.0, bar[1])
+        bus = cross_bus[role]
+        box(cell, METAL3, x, bus[0], x + 1.0, stack_y + 1.8)
+        cuts(cell, VIA2, 0.19, 0.5, x + 0.1, bus[0] + 0.1, x + 0.9, bus[1] - 0.1)
+        cuts(cell, VIA2, 0.19, 0.5, x + 0.1, bar[0] + 0.1, x + 0.9, bar[1] - 0.1)
+        via12(cell, x + 0.5, res_y)
+    resistor = pcell("rppd", w=microns(res_width), l=microns(res_length), b="0", ps="0.18u")
+    place(cell, resistor, strap["cross1"] + 0.5 + res_length + 0.28, res_y - 0.25, rotation=1)
+    cap_side = sizes["cross_cap_side"]
+    cap_x = strap["cross1"] + 0.2
+    cap_y = stack_y + 2.7
+    via_stack(cell, strap["cross1"], stack_y, strap["cross1"] + 1.0, stack_y + 1.8, METAL3, METAL5)
+    box(cell, METAL5, strap["cross1"], stack_y, strap["cross1"] + 1.0, cap_y)
+    via_stack(cell, strap["cross2"] - 0.8, stack_y, strap["cross2"] + 1.0, stack_y + 1.8, METAL3, TOPMETAL1)
+    box(cell, TOPMETAL1, strap["cross2"] - 0.8, stack_y, strap["cross2"] + 1.0, cap_y + 1.0)
+    if strap["cross2"] + 1.0 > cap_x + cap_side - 0.2:
+        fail("fp_rx: the cross-coupled pair's MIM does not reach over its second strap")
+    place(cell, pcell("cmim", w=microns(cap_side), l=microns(cap_side)), cap_x, cap_y)
 
     # Loads side by side over the pair, each reached on Metal3
     load_width = sizes["load_width"]
@@ -960,22 +1003,22 @@ def draw_rx():
 
     # Outputs to the right edge on Metal4
     out_start = pair.strip(1) - 0.145
-    out_end = cross.right + 0.6
+    out_end = strap["cross2"] + 1.6
     for net, y in out_y.items():
         box(cell, METAL2, out_start, y - 0.2, out_end + 0.145, y + 0.2)
         via23(cell, out_end, y)
 
-    # Substrate tie between the cross-coupled pair and the replica, which lies farthest from the rings
-    substrate_x = out_end + 0.9
-    place(cell, pcell("ptap1", w="1u", l="1u"), substrate_x, pair_y + 0.4)
-    via12(cell, substrate_x + 0.5, pair_y + 0.9)
-    box(cell, METAL3, substrate_x + 0.35, 1.0, substrate_x + 0.65, pair_y + 1.045)
-    via2(cell, substrate_x + 0.5, 1.0)
-
     # Replica of the pair's device, in the pair's row
     replica_fingers = sizes["replica_fingers"]
     replica = Mos(cell, "nmos", sizes["replica_width"] / replica_fingers, sizes["replica_length"],
-                  replica_fingers, substrate_x + 2.0, pair_y)
+                  replica_fingers, out_end + 1.5, pair_y)
+
+    # Substrate tie below the replica, which lies farthest from the rings, tied to the vss rail on Metal3
+    substrate = (replica.x - 1.0, bus_p - 1.75)
+    place(cell, pcell("ptap1", w="1u", l="1u"), *substrate)
+    via12(cell, substrate[0] + 0.5, substrate[1] + 0.5)
+    box(cell, METAL3, substrate[0] + 0.35, 1.0, substrate[0] + 0.65, substrate[1] + 0.645)
+    via2(cell, substrate[0] + 0.5, 1.0)
     ref_bar = (pair_y + 0.3, pair_y + 0.8)
     ibias_y = replica.top + 0.55
     for index in range(replica_fingers + 1):
@@ -1045,7 +1088,7 @@ def draw_rx():
     # that the cell's top rail stays within reach of the core's vdd strap in the macro.
     mim_width = sizes["mim_width"]
     mim_length = sizes["mim_length"]
-    mim_x = decap.right + 5.0
+    mim_x = decap.right + 4.2
     mim_y = out_y["outp"] + 1.8
     drop = pair_y - 4.0
     place(cell, pcell("cmim", w=microns(mim_width), l=microns(mim_length)), mim_x, mim_y)
