@@ -147,7 +147,7 @@ The first drawing ran outp and outn 0.4 um apart on Metal4 for about 60 um under
 | 1 um tail bus | 2.069 | 34.90 fF |
 | MIM reshaped to 30 x 22.55 um, inp protection mirrored so both gate buses leave its ring straight | 2.064 | 34.48 fF |
 
-Each gate net still carries 5.7 to 6.0 fF, mostly the rppd head, the protection's drain and the pair's gate contacts (poly about 1.4 fF and Metal1 about 1.5 fF), which the topology needs. Taking every output, gate, input and tail wiring capacitor out of the extracted netlist gives only 2.206 and 28.43 fF, so the schematic's margin (2.221 against 2.2, 27.56 against 30 fF) cannot hold any drawing of it. Probes on edited extractions showed no sizing way out: longer loads (4.2 um) gain 0.04 but take the next stage to -16 mV at slow, a 12.8 um pair saves 2 fF but loses 0.04 of gain and 5.6 mV at slow, and a 16 um pair gains 0.04 for 3 fF. The rows rx_gain_typical and rx_input_cap stand in `signoff/pending` with these best figures. The every-corner gain row (1.6) holds with 1.83 at fast.
+Each gate net still carries 5.7 to 6.0 fF, mostly the rppd head, the protection's drain and the pair's gate contacts (poly about 1.4 fF and Metal1 about 1.5 fF), which the topology needs. Taking every output, gate, input and tail wiring capacitor out of the extracted netlist gives only 2.206 and 28.43 fF, so the schematic's margin (2.221 against 2.2, 27.56 against 30 fF) cannot hold any drawing of it. Probes on edited extractions showed no sizing way out: longer loads (4.2 um) gain 0.04 but take the next stage to -16 mV at slow, a 12.8 um pair saves 2 fF but loses 0.04 of gain and 5.6 mV at slow, and a 16 um pair gains 0.04 for 3 fF. The rows rx_gain_typical and rx_input_cap stood in `signoff/pending` with these best figures until the receiver gained its cross-coupled pair (next entry). The every-corner gain row (1.6) held with 1.83 at fast.
 
 ## Macro's pad strap against the clamps' stacks
 The first macro ran its TopMetal1 pad strap 1.5 um below the termination's TopMetal1 stack, both on the pad net, and the kit's DRC flagged the notch (TM1.b, 1.64 um). The strap now runs along the top of the clamps' stacks and overlaps the termination's.
@@ -175,3 +175,44 @@ pad_p's best code on a 1 nH bond is 000, the same as the shift register after re
 
 ## Receiver fault in the pair
 The receiver's planted fault draws the reference with 45 fingers, which makes the receiver 28 um longer. In the pair, where the receiver stands turned, its ibias pin then sat above the Metal3 vdd strap from pad_p's core, and the layout script stopped, so the fault's build failed before rx_gain could catch it. The ibias exit now hops the strap on Metal4 whenever the pin lies above it, and the rule script's window for the pad routes follows the routes up. The pair as drawn is unchanged by this.
+
+## Receiver's cross-coupled pair
+The gain at 1.25 GHz follows the loads' drop, which the next stage's tail headroom at slow bounds, and the input capacitance follows the pair's width, so no sizing of the plain stage met both rows once drawn (previous entries). A cross-coupled NMOS pair across the outputs, on a tail of its own, is a negative conductance that raises the gain by 1/(1 - gm*R) without a larger drop: 0.44 of the loads' conductance at tt, 0.37 at fast and 0.54 at slow (1 MHz output admittance with and without the pair, schematic), well short of 1, where the stage would latch. The gain it adds let the pair narrow from 14.4 to 10.8 um and the loads shorten from 4.05 to 3.7 um. The figures below come from the `rx_gain` deck with the schematic in place of the extraction, at tt unless named:
+
+| variant | gain | input capacitance | next stage at slow |
+|---|---|---|---|
+| plain stage as drawn, schematic | 2.221 | 27.56 fF | 15.4 mV |
+| cross pair of 2, 3 or 4 um on 50 to 90 uA carved from the tail, pair 8 to 11 um, loads 3.3 to 3.6 um (72 sizings) | 2.02 to 2.50 | 16.9 to 21.7 fF | -0.2 to 58 mV |
+| cross pair of 4 to 12 um with its sources on the pair's tail, no tail of its own | 2.41 to 3.75 | 14.8 to 25.2 fF | 5.5 to -162 mV |
+| 10.8 um pair, 4 um cross pair on 8 of 46 tail fingers, 3.7 um loads (first drawn) | 2.515 | 20.9 fF | 19.3 mV |
+
+Sharing the pair's tail let the pair and the cross pair fight for its current: the larger cross pairs came close to latching (DC gain 12.7 to 22 at their worst corner) and took the next stage out of saturation at every corner, and even the 4 um one left it at the 1.08 V crossings (-11.5 mV at ss, 85 C). Wider cross devices (6 to 8 um) added DC gain but little at 1.25 GHz, because each adds its gate and drain capacitance to the outputs: with a 6 um cross pair the receiver's own output capacitance rose from 10 to 26 fF a side, 5 fF of it for the last 2 um (differential output admittance at 1.25 GHz, schematic). Carving 90 uA for the cross pair's tail out of the five 100 uA units first broke the tail accuracy row at fast (5.7 to 6.1 % against 5 %): its tail node follows the higher output under the pad's swing, and at 0.3 um its current rises about 6 % there. The larger term was older, the bleed diode running at another Vds than the reference (0.19 against 0.55 V at fast, 0.40 against 0.19 V at slow), which spread the tail by -4.2 to +4.1 % at balance. A longer bleed made it worse (1 um carried 7.5 to 21 uA over the corners, since the kit's halo implants give long devices the lower threshold), so the bleed is now one 4.8 um finger carrying about 3.4 uA, and 46 tail fingers (38 for the pair, 8 for the cross pair) over the reference's 9 centre what spread is left: 1.9 to 3.5 % on the schematic over the three corners and their crossings. The bias loop's gain at DC rose from 15 to 20 dB to 24 to 28 dB with the smaller bleed (`rx_loop`, schematic), with 82 to 85 degrees of phase margin.
+
+Drawn, that receiver read 2.252 and 25.50 fF at tt, 24.0 mV for the next stage at slow and 3.9 % tail error at fast (`rx_gain`, extracted, tt, slow and fast).
+
+## Next stage at ff MOS with wcs passives
+`make crossings` on that first drawing found the next stage's headroom at ff MOS with res and cap wcs, 1.08 V and 85 C at -27.2 mV, where the plain stage had kept 4.4 mV. The device that ran out was the next stage's input pair on its low side: with the pad 0.1 V off vterm the next stage switches fully, its low output falls by the whole tail current through a wcs load, and its tail node follows the receiver's high output, which rises with the receiver's DC gain. The cross-coupled pair had raised the DC gain from 2.43 to 3.36 at tt, much more than the gain at 1.25 GHz. Shorter loads (3.4 um) gave +9.7 mV there but only 2.40 of gain on the schematic, about 2.1 once drawn. So each cross device now has its own tail (4 of the 8 fingers), and the two sources meet through a 200 fF MIM and a 4 kohm rppd. At 1.25 GHz the capacitor joins them and the pair adds a negative capacitance to its negative conductance; at DC only the resistor does, and the DC gain falls back to the plain stage's (`rx_gain` deck with the schematic, tt unless named):
+
+| sources joined by | gain | DC gain | input capacitance | next stage at ff, wcs passives, 1.08 V, 85 C | next stage at slow |
+|---|---|---|---|---|---|
+| one shared tail (first drawn) | 2.525 | 3.36 | 21.4 fF | -27.2 mV | 24.0 mV |
+| 200 fF alone | 2.808 | 1.94 | 21.6 fF | 101 mV | 28.1 mV |
+| 200 fF and 2 kohm | 2.697 | 2.73 | 21.5 fF | -8.4 mV | 28.1 mV |
+| 200 fF and 4 kohm (built) | 2.758 | 2.42 | 21.6 fF | 17.4 mV | 28.1 mV |
+| 200 fF and 8 kohm | 2.778 | 2.21 | 21.6 fF | 50.2 mV | 28.1 mV |
+
+The capacitor alone gave the most margin but a DC gain of 1.61 at fast, which would leave a long run of equal bits little above the link's 150 mV; 4 kohm keeps the plain stage's DC gain (2.42 at tt, 1.97 at fast) and its behaviour on long runs. With a 4 um pair and no resistor, 150, 300 and 600 fF gave 2.71, 2.64 and 2.59: the smaller the capacitor, the more negative capacitance the pair shows at 1.25 GHz. 200 fF was taken with the resistor without a further sweep. With separate sources each cross tail sees its device's source follow its gate down on the low side, so the devices are 8 um in four fingers, whose lower Vgs keeps each tail saturated over the pad swing (34.9 mV at slow). The 45 tail fingers (37 and 4 and 4) over the reference's 9 hold the tail error to 1.2 to 2.4 % on the schematic over the corners and crossings. Drawn, the receiver reads 2.363 and 25.38 fF at tt, 2.645 at slow and 2.019 at fast, 34.9 mV of its own headroom and 28.1 mV for the next stage at slow, and 17.4 mV at ff MOS with wcs passives, 1.08 V and 85 C (`rx_gain`, extracted; `signoff sim signoff/crossings/process.toml rx_gain --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88`).
+
+The wider cross region first made the receiver 92.3 um long, which in faintpad_pair, where the receiver stands turned, lifted the pad routes' stacks into the vterm strap along the top edge and shorted both pads to vterm (signoff's LVS of faintpad_pair). The decoupling gate is now 28 by 7.15 um (the same 200 um2), the replica's substrate tie sits below it instead of beside it, and the compensation MIM starts 4.2 um right of the decoupling gate instead of 5 um, which brings the receiver back to 87.3 um.
+
+## Common centroid with six fingers
+The first drawing of the 10.8 um pair used six fingers a device. The layout script's common centroid halves the drain strips as ABA, so one device got four drains and the other two: the extracted pair was 14.4 against 7.2 um, and the stage latched with 194 mV of offset (`rx_gain`, tt, extracted). The pair now has four 2.7 um fingers a device (AB BA by drain strip), and the script stops on a finger count that four does not divide.
+
+## Receiver's replica beyond the ties
+The cross-coupled pair stands in the pair's row between the input pair and the replica, which moved the replica 2.6 um to the right and 20.8 um from the nearest substrate tie (LU.b, 20 um, `make layout`). A ptap between the cross pair and the replica, tied to the vss rail on Metal3, brings it back within reach.
+
+## Receiver taller than the macro's vdd strap
+With 2.7 um fingers the pair's row grew 0.9 um, the MIM above the outputs rose with it, and the receiver's top rail came out above the end of the core's Metal2 vdd strap in faintpad, where two Via2 cuts lost their Metal2 (V2.c1, signoff's DRC of faintpad). The compensation MIM is now 31.25 by 21.65 um, the same 677 um2, and the receiver is as tall as before.
+
+## Next stage's cross-coupled pair at full swing
+`rx_gain` judges each receiver's input pair, cross-coupled pair and their tails for saturation. With the pad 0.1 V off vterm the next stage switches fully: its cross pair's on side leaves saturation (-18 mV on the schematic's test deck in `tests/test_rx_benches.py`, with the first, shared-tail cross pair), and with a tail for each cross device the low side's source follows its gate down and that tail leaves saturation too (-77.5 mV at slow, schematic, before the resistor). Both are the switched state of that stage, so the next stage's cross pair and its tails are judged at balance only, and the receiver's own at all three points.
