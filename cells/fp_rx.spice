@@ -26,12 +26,12 @@ XM2 outp gaten tail vss sg13_lv_nmos w=10.8u l=0.13u ng=4 ad=2.052p as=2.862p pd
 
 * Cross-coupled pair
 * Each device has a tail of its own (about 45 uA), and the two sources meet through 200 fF and
-* 4 kohm. Above some 100 MHz the capacitor joins the sources and the pair is a negative conductance
-* of 0.4 to 0.6 of the loads' (well short of 1, where the stage would latch) in series with a negative
-* capacitance that takes back part of the outputs' load, which raises the gain at 1.25 GHz without a
-* larger drop in the loads. At DC only the 4 kohm joins them, which holds the DC gain near the plain
-* stage's, so a long run of equal bits does not drive the next stage's pair out of saturation.
-* 8 um in four fingers keeps Vgs low enough for each tail to stay saturated over the pad swing.
+* 4 kohm. At 1.25 GHz the capacitor joins the sources and the pair cancels 0.42 to 0.64 of the
+* loads' conductance over the corners (0.51 at tt), well short of all of it, where the stage would
+* latch, which raises the gain without a larger drop in the loads. At DC only the 4 kohm joins them
+* and the pair cancels 0.20 to 0.26, which holds the DC gain near the plain stage's, so a long run of
+* equal bits does not drive the next stage's pair out of saturation. 8 um in four fingers keeps Vgs
+* low enough for each tail to stay saturated over the pad swing.
 XMx1 outp outn tailx1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XMx2 outn outp tailx2 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XCs tailx2 tailx1 cap_cmim w=11.55u l=11.55u

@@ -176,7 +176,7 @@ Where the part it concerns is not built yet, the row says so and the item stands
    * - V6
      - The receiver's margins are thin before drawing, and the next stage's headroom is -2.0 mV at ff with wcs passives, 1.08 V, 85 C.
      - medium
-     - Resized (shorter, wider tail fingers, a narrower pair, longer loads), which closes the ff case; the drawing was reworked four times. The typical gain and input capacitance rows are missed on the extraction and stand in ``signoff/pending`` with their best figures.
+     - Resized first (shorter, wider tail fingers, a narrower pair, longer loads), which closed the ff case, but the drawn plain stage missed the typical gain and input capacitance rows. A cross-coupled pair across the outputs, each device on its own tail, the sources joined by 200 fF and 4 kohm, now adds gain at 1.25 GHz without a larger drop in the loads and without raising the DC gain, so the pair narrowed to 10.8 um: both rows are met on the extraction, the next stage keeps 28 mV at slow and 17 mV at ff with wcs passives, 1.08 V, 85 C (``doc/design_notes.md``, "Receiver's cross-coupled pair" and "Next stage at ff MOS with wcs passives").
      - ``rx_gain`` rows on the extracted receiver at every corner; ``make crossings`` (``doc/crossings.md``), which includes the ff case.
    * - V7
      - The link rows judge 1010 only.
@@ -216,7 +216,7 @@ Where the part it concerns is not built yet, the row says so and the item stands
    * - Q2
      - Extracted devices are renumbered, so the receiver benches' device probes run only on the schematic, and a loop inside a flat extraction cannot be broken.
      - high
-     - ``rx_gain`` finds the pair and tail by their terminals (``measure/devices.py``) and reads the tail current from the supply pin; ``rx_bias`` reads pins; the loop's break is two pins of ``fp_rx``.
+     - ``rx_gain`` finds the input pair, the cross-coupled pair and their tails by their terminals (``measure/devices.py``) and reads the tail current from the supply pin; ``rx_bias`` reads pins; the loop's break is two pins of ``fp_rx``.
      - ``tests/test_rx_benches.py`` on a renumbered, renamed copy of ``fp_rx``; the receiver rows on the extraction; the receiver fault fails ``rx_gain`` as a figure.
    * - Q3
      - A LEF obstructing only the drawn shapes lets a router fill the gaps under the pad's sparse lower metals.

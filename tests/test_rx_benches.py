@@ -51,9 +51,13 @@ def extracted_like(schematic, seed=7, unlabel=(), split=True):
         drain, gate, source, bulk, model = nets[:5]
         sizes = dict(field.split("=") for field in fields[6:])
         parts = 2 if split and (name.startswith("XMt") or name in ("XM1", "XM2")) else 1
+        fingers = int(sizes["ng"])
+        # an odd finger count splits unevenly, each part keeping the finger width
+        counts = [fingers // 2, fingers - fingers // 2] if parts == 2 else [fingers]
         for part in range(parts):
-            piece = {key: number(sizes[key]) / parts for key in ("w", "ad", "as", "pd", "ps")}
-            piece["ng"] = int(sizes["ng"]) // parts
+            share = counts[part] / fingers
+            piece = {key: number(sizes[key]) * share for key in ("w", "ad", "as", "pd", "ps")}
+            piece["ng"] = counts[part]
             ends = (drain, source)
             if name.startswith("XMt") or (name == "XM2" and part == 1):
                 ends = (source, drain)

@@ -98,7 +98,7 @@ While designing, one bench at one corner runs as `signoff sim signoff/faintpad.t
 
 ## Ports
 
-The macro faintpad is 234.19 um wide and 95.9 um high. Its pins sit on the edges, except the pad, which is the bond pad itself, and the well pin.
+The macro faintpad is 237.40 um wide and 95.9 um high. Its pins sit on the edges, except the pad, which is the bond pad itself, and the well pin.
 
 | port | direction | layer and place | use |
 |---|---|---|---|
@@ -147,15 +147,15 @@ The `model` bench (`model/bench.py`) runs at each corner. It measures the admitt
 
 ## Receiver
 
-fp_rx runs its 14.4 um NMOS pair at 0.5 mA with 1.08 kohm rppd loads. Each gate sits behind a 50 ohm rppd and a 2 um grounded-gate NMOS to vss, a secondary stage against the thin-oxide gate. The clamps at the pad are a 16 um grounded-gate NMOS and a 16 um gate-tied PMOS with the PCell's own 0.38 um drains and no ballast, each in a closed guard ring. No HBM or CDM figure is claimed, because the kit's models have no snapback.
+fp_rx runs a 10.8 um NMOS pair at about 0.41 mA into 0.99 kohm rppd loads, with a cross-coupled NMOS pair of 8 um across the outputs. Each cross device has a tail of its own (about 45 uA), and the two sources meet through a 200 fF MIM and a 4 kohm rppd. At 1.25 GHz the capacitor joins them and the pair cancels 0.42 to 0.64 of the loads' conductance over the corners (0.51 at tt), well short of all of it, where the stage would latch, so it raises the gain without a larger drop in the loads. At DC only the resistor joins them, the pair cancels 0.20 to 0.26, and the DC gain stays near the plain stage's, so a long run of equal bits does not push the next stage's pair out of saturation. Each gate sits behind a 50 ohm rppd and a 2 um grounded-gate NMOS to vss, a secondary stage against the thin-oxide gate. The clamps at the pad are a 16 um grounded-gate NMOS and a 16 um gate-tied PMOS with the PCell's own 0.38 um drains and no ballast, each in a closed guard ring. No HBM or CDM figure is claimed, because the kit's models have no snapback.
 
-The tail is five 96 um units of ten 0.3 um fingers, mirrored 50 fingers to 10 from ibias. ibias flows through a copy of the input device at the pair's current density before it reaches the reference, so the reference's drain sits at the tail's own voltage over corners and over the pad swing, and a PMOS level shift closes the mirror one Vsg above that drain. The copy's gate takes the input common mode through two 100 kohm rhigh resistors. The short tail fingers keep the tail's Vdsat low with little drain junction on the tail node, which would spoil the bootstrap of the pair's Cgs and add input capacitance.
+The tails are 37 fingers of 9.6 by 0.3 um for the pair and 4 for each cross device, mirrored from the reference's 9 fingers, whose current returns through a one-finger 4.8 um bleed diode that carries about 3.4 % of ibias; 45 fingers over 9 centre the bleed's spread over the corners, so the loads carry five times ibias within 2.5 %. ibias flows through a copy of the input device at the pair's current density before it reaches the reference, so the reference's drain sits at the tail's own voltage over corners and over the pad swing, and a PMOS level shift closes the mirror one Vsg above that drain. The copy's gate takes the input common mode through two 100 kohm rhigh resistors. The short tail fingers keep the tail's Vdsat low with little drain junction on the tail node, which would spoil the bootstrap of the pair's Cgs and add input capacitance.
 
 The level shift closes a loop through the ibias pin and the mirror's gate, compensated by 1 pF of MIM from ibias to the level shift's drain. fp_rx brings the loop's break out as two pins, bias_drive (the level shift's drain, the bleed diode and the MIM) and bias_gate (the gates of the reference, the tail and the decoupling gate), and every parent joins them. `rx_loop` breaks the loop there by double injection, with 2 pF on the ibias line, and rows hold the phase margin (at least 60 degrees) and the loop gain at DC (at least 10 dB) at every corner. `rx_bias` starts the receiver from a zero supply and steps ibias by 5 %. The step's overshoot (10 to 11 %) measures the feed-through of the 1 pF, not the loop's stability.
 
-The receiver benches run on the extracted receiver. `rx_gain` finds the pair and tail of each receiver by their terminals in the netlist that ngspice lists (`measure/devices.py`), and reads the tail current from the supply pin, since extraction renumbers the devices. The kit's rhigh model warns about vmax in every run, at ngspice's first direct Newton attempt on the common-mode node. That attempt fails over to gmin stepping, and the figures do not move with `.option noopiter`, so the warning is harmless.
+The receiver benches run on the extracted receiver. `rx_gain` finds the input pair, the cross-coupled pair and their tails of each receiver by their terminals in the netlist that ngspice lists (`measure/devices.py`), and reads the tail current from the supply pin, since extraction renumbers the devices. The kit's rhigh model warns about vmax in every run, at ngspice's first direct Newton attempt on the common-mode node. That attempt fails over to gmin stepping, and the figures do not move with `.option noopiter`, so the warning is harmless.
 
-The loads are the largest that keep the next stage's tail saturated at slow, with about 15 mV of margin there. On the schematic the typical gain is 2.22 and the input capacitance 27.6 fF. Drawn and extracted, the receiver reads 2.06 and 34.5 fF at tt, which misses the project's own rows of 2.2 and 30 fF. Both stand in `signoff/pending` with their best figures, and `doc/design_notes.md` ("Drawn receiver") has the four drawings tried and why no drawing of this sizing meets them. The every-corner gain row (1.6) and the link rows hold.
+Without the cross-coupled pair the gain follows the loads' drop, which the next stage's tail headroom at slow bounds, and the plain stage drawn read 2.06 and 34.5 fF at tt against the project's rows of 2.2 and 30 fF (`doc/design_notes.md`, "Drawn receiver"). With it, the pair narrowed and the loads shortened: on the schematic the typical gain is 2.76 and the input capacitance 21.6 fF, and drawn and extracted the receiver reads 2.36 and 25.4 fF at tt (results table), with 28 mV of headroom for the next stage's tail at slow, against 15 mV before. A first cross-coupled pair on one shared tail met the same two rows but raised the DC gain so far that the next stage's pair left saturation at ff MOS with wcs passives, 1.08 V and 85 C ("Next stage at ff MOS with wcs passives"); its tails are now split and joined as above. The receiver's input-referred noise rose by about a quarter (datasheet).
 
 ## Bank
 
@@ -175,13 +175,13 @@ The clamps sit in closed guard rings, P+ to vss round the NMOS and N+ in N-well 
 | pad to PMOS clamp | 8.00 um | Via1 20, Via2 256, Via3 256, Via4 256, TopVia1 64 |
 | pad to termination | 2.27 um | Via1 64, Via2 64, Via3 64, Via4 64, TopVia1 16 |
 
-The receiver's input pair is a common centroid (AABB AABB BBAA BBAA) with dummies at both ends, the tail units are interdigitated with the reference and the bleed diode along the bottom, the loads sit side by side, and the protection sits beside the gates inside its own P+ ring. The whole receiver is inside a substrate ring.
+The receiver's input pair is a common centroid (AABB BBAA) with dummies at both ends and the cross-coupled pair's two devices beside it in the same row, each with its source strap down to its own tail bus, the 4 kohm between the straps and the 200 fF MIM above them; the tail pieces of all three tails are interdigitated with the reference and the bleed diode along the bottom, the loads sit side by side, and the protection sits beside the gates inside its own P+ ring. The whole receiver is inside a substrate ring.
 
 Every drawn cell is clean in the kit's DRC with the recommended pad rules and matches its schematic in LVS (`signoff/core.toml`). fp_core is checked against a flat schematic of all its devices, and faintpad against fp_core and fp_rx placed in its schematic, so its LVS checks the wiring between them. fp_refpad and fp_kitpad have no device, which signoff's LVS refuses, so the script checks that each stack is one net. The kit's Pad.d1R check does not see an Activ that the P+ plate hides from the opening, so the script measures the distance itself (12.0 um in fp_pad and fp_core). Magic extracts no junction between the pad's N-well and the substrate, so the script prints the drawn well (5223.41 um2 and 303.08 um), which fp_padwell, fp_corewell and fp_macrowell carry as ddnwpsub and `tests/test_padwell_size.py` holds.
 
 `layout/write_lef.py` writes the LEF abstract of faintpad (`make lef`, build/lef/faintpad.lef) from the drawn macro: its outline, a pin for each port label on the metal under it, and obstructions over the whole macro on Metal1 to TopMetal2. The pad's lower metals are sparse on purpose, so an integrator's router must keep out of the whole macro, since wires under the plates would add up to 150 fF at the pad. The nwell pin carries the property connection "open". signoff's lef item checks the abstract against the drawing.
 
-Our own rule measurement, `layout/measure_rules.py`, runs in `make layout` on every drawn cell. In the macro every N+ area outside a well lies within 19.5 um of a substrate tie (LU.b, 20 um), the largest distance being in the receiver. Beside wide lines the least space is 0.35 um on Metal1 (0.22 um), 0.40 um on Metal2 and 0.8 um on Metal5 (0.24 um, and 0.6 um for lines over 10 um), and TopMetal2 has no wide line with a neighbour within reach.
+Our own rule measurement, `layout/measure_rules.py`, runs in `make layout` on every drawn cell. In the macro every N+ area outside a well lies within 12.0 um of a substrate tie (LU.b, 20 um), the largest distance being in the receiver. Beside wide lines the least space is 0.35 um on Metal1 (0.22 um), 0.40 um on Metal2 and 0.8 um on Metal5 (0.24 um, and 0.6 um for lines over 10 um), and TopMetal2 has no wide line with a neighbour within reach.
 
 ## Differential pad pair
 

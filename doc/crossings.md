@@ -26,64 +26,64 @@ A row with an `at` of its own keeps it, as the Where column shows. Rows that the
 |---|---|---|---|---|---|---|---|
 | (largest - smallest) / smallest bank capacitance at code 111 over pad voltages 0 to 1.2 V | at most 10 | 0 | % | slow temp=85.0 | 0 | 0 | met |
 | smallest rise of the pad's shunt capacitance from one code to the next, over pad voltages of 0 to 1.2 V; 1 fF is the resolution of the measurement | at least 1 | 221.33 | fF | slow temp=85.0 | 221.33 | 221.33 | met |
-| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 257.64 | fF | slow temp=85.0 | 257.64 | 257.64 | met |
-| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1819 | fF | slow temp=85.0 | 1819 | 1819 | met |
+| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 248.7 | fF | slow temp=85.0 | 248.7 | 248.7 | met |
+| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1810.1 | fF | slow temp=85.0 | 1810.1 | 1810.1 | met |
 
-`signoff sim signoff/faintpad.toml rx_gain --corner slow --at temp=85 --samples 0`, exit status 1
+`signoff sim signoff/faintpad.toml rx_gain --corner slow --at temp=85 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.0517 |  | slow temp=85.0 | 2.0517 | 2.0517 | missed |
-| the same at every corner | at least 1.6 | 2.0517 |  | slow temp=85.0 | 2.0517 | 2.0517 | met |
-| smallest Vds - Vdsat of the input pair and tail, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 62.672 | mV | slow temp=85.0 | 62.672 | 62.672 | met |
-| smallest Vds - Vdsat of the next stage's pair and tail, at balance and at both polarities of its input swing | at least 0 | 14.471 | mV | slow temp=85.0 | 14.471 | 14.471 | met |
-| largest error of the tail current against five times ibias over the pad swing | at most 5 | 1.4306 | % | slow temp=85.0 | 1.4306 | 1.4306 | met |
-| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 14.471 | mV | slow temp=85.0 vdd=1.08 vterm=0.88 | 14.471 | 14.471 | met |
-| the receiver's headroom at 1.32 V and -40 C | at least 0 | 173.96 | mV | slow temp=85.0 vdd=1.32 vterm=1.12 | 173.96 | 173.96 | met |
-| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 33.982 | fF | slow temp=85.0 | 33.982 | 33.982 | missed |
+| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.2953 |  | slow temp=85.0 | 2.2953 | 2.2953 | met |
+| the same at every corner | at least 1.6 | 2.2953 |  | slow temp=85.0 | 2.2953 | 2.2953 | met |
+| smallest Vds - Vdsat of the input pair, the cross-coupled pair and their tails, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 58.9 | mV | slow temp=85.0 | 58.9 | 58.9 | met |
+| smallest Vds - Vdsat of the next stage's input pair and its tail at balance and at both polarities of its input swing, and of its cross-coupled pair and that pair's tails at balance | at least 0 | 32.508 | mV | slow temp=85.0 | 32.508 | 32.508 | met |
+| largest error of the tail current against five times ibias over the pad swing | at most 5 | 1.2038 | % | slow temp=85.0 | 1.2038 | 1.2038 | met |
+| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 32.508 | mV | slow temp=85.0 vdd=1.08 vterm=0.88 | 32.508 | 32.508 | met |
+| the receiver's headroom at 1.32 V and -40 C | at least 0 | 203.9 | mV | slow temp=85.0 vdd=1.32 vterm=1.12 | 203.9 | 203.9 | met |
+| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 24.734 | fF | slow temp=85.0 | 24.734 | 24.734 | met |
 
 `signoff sim signoff/faintpad.toml rx_bias --corner slow --at temp=85 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 54.897 | ns | slow temp=85.0 | 54.897 | 54.897 | met |
-| settled tail current after start-up against five times ibias | at most 5 | 1.4306 | % | slow temp=85.0 | 1.4306 | 1.4306 | met |
-| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 9.2667 | % | slow temp=85.0 | 9.2667 | 9.2667 | met |
+| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 48.424 | ns | slow temp=85.0 | 48.424 | 48.424 | met |
+| settled tail current after start-up against five times ibias | at most 5 | 0.77524 | % | slow temp=85.0 | 0.77524 | 0.77524 | met |
+| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 9.348 | % | slow temp=85.0 | 9.348 | 9.348 | met |
 
 `signoff sim signoff/faintpad.toml rx_loop --corner slow --at temp=85 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 85.442 | deg | slow temp=85.0 | 85.442 | 85.442 | met |
-| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 16.287 | dB | slow temp=85.0 | 16.287 | 16.287 | met |
+| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 84.533 | deg | slow temp=85.0 | 84.533 | 84.533 | met |
+| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 23.687 | dB | slow temp=85.0 | 23.687 | 23.687 | met |
 
 `signoff sim signoff/faintpad.toml trim_1mm --corner slow --at temp=85 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 1 mm bond after trim | at most 15 | 4.9071 | % | slow temp=85.0 | 4.9071 | 4.9071 | met |
+| peak reflected step through a 1 mm bond after trim | at most 15 | 4.9066 | % | slow temp=85.0 | 4.9066 | 4.9066 | met |
 
 `signoff sim signoff/faintpad.toml trim_3mm --corner slow --at temp=85 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 3 mm bond after trim | at most 15 | 8.0231 | % | slow temp=85.0 | 8.0231 | 8.0231 | met |
-| stretch goal for the 3 mm bond | at most 10 | 8.0231 | % | slow temp=85.0 | 8.0231 | 8.0231 | met (stretch) |
+| peak reflected step through a 3 mm bond after trim | at most 15 | 8.0269 | % | slow temp=85.0 | 8.0269 | 8.0269 | met |
+| stretch goal for the 3 mm bond | at most 10 | 8.0269 | % | slow temp=85.0 | 8.0269 | 8.0269 | met (stretch) |
 
 `signoff sim signoff/faintpad.toml return_loss --corner slow --at temp=85 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 19.574 | dB | slow temp=85.0 | 19.574 | 19.574 | met |
+| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 19.668 | dB | slow temp=85.0 | 19.668 | 19.668 | met |
 
 `signoff sim signoff/faintpad.toml link --corner slow --at temp=85 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest sign-corrected peak differential output over the judged bits | at least 150 | 196.27 | mV | slow temp=85.0 | 196.27 | 196.27 | met |
-| the same at every corner | at least 150 | 196.27 | mV | slow temp=85.0 | 196.27 | 196.27 | met |
-| receiver and bias power while the pattern is received | at most 3 | 0.6439 | mW | slow temp=85.0 | 0.6439 | 0.6439 | met |
-| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 196.27 | mV | slow temp=85.0 vdd=1.08 vterm=0.88 | 196.27 | 196.27 | met |
+| smallest sign-corrected peak differential output over the judged bits | at least 150 | 227.83 | mV | slow temp=85.0 | 227.83 | 227.83 | met |
+| the same at every corner | at least 150 | 227.83 | mV | slow temp=85.0 | 227.83 | 227.83 | met |
+| receiver and bias power while the pattern is received | at most 3 | 0.6503 | mW | slow temp=85.0 | 0.6503 | 0.6503 | met |
+| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 227.83 | mV | slow temp=85.0 vdd=1.08 vterm=0.88 | 227.83 | 227.83 | met |
 
 ## ff, res and cap bcs, 1.08 V, 85 C
 
@@ -105,64 +105,64 @@ A row with an `at` of its own keeps it, as the Where column shows. Rows that the
 |---|---|---|---|---|---|---|---|
 | (largest - smallest) / smallest bank capacitance at code 111 over pad voltages 0 to 1.2 V | at most 10 | 0 | % | fast vdd=1.08 vterm=0.88 | 0 | 0 | met |
 | smallest rise of the pad's shunt capacitance from one code to the next, over pad voltages of 0 to 1.2 V; 1 fF is the resolution of the measurement | at least 1 | 180.1 | fF | fast vdd=1.08 vterm=0.88 | 180.1 | 180.1 | met |
-| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 255.01 | fF | fast vdd=1.08 vterm=0.88 | 255.01 | 255.01 | met |
-| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1527.5 | fF | fast vdd=1.08 vterm=0.88 | 1527.5 | 1527.5 | met |
+| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 246.74 | fF | fast vdd=1.08 vterm=0.88 | 246.74 | 246.74 | met |
+| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1519.2 | fF | fast vdd=1.08 vterm=0.88 | 1519.2 | 1519.2 | met |
 
 `signoff sim signoff/faintpad.toml rx_gain --corner fast --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 1
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 1.8327 |  | fast vdd=1.08 vterm=0.88 | 1.8327 | 1.8327 | missed |
-| the same at every corner | at least 1.6 | 1.8327 |  | fast vdd=1.08 vterm=0.88 | 1.8327 | 1.8327 | met |
-| smallest Vds - Vdsat of the input pair and tail, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 113.85 | mV | fast vdd=1.08 vterm=0.88 | 113.85 | 113.85 | met |
-| smallest Vds - Vdsat of the next stage's pair and tail, at balance and at both polarities of its input swing | at least 0 | 81.374 | mV | fast vdd=1.08 vterm=0.88 | 81.374 | 81.374 | met |
-| largest error of the tail current against five times ibias over the pad swing | at most 5 | 2.4552 | % | fast vdd=1.08 vterm=0.88 | 2.4552 | 2.4552 | met |
-| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 81.374 | mV | fast temp=85 vdd=1.08 vterm=0.88 | 81.374 | 81.374 | met |
-| the receiver's headroom at 1.32 V and -40 C | at least 0 | 147.19 | mV | fast temp=-40 vdd=1.08 vterm=0.88 | 147.19 | 147.19 | met |
-| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 33.955 | fF | fast vdd=1.08 vterm=0.88 | 33.955 | 33.955 | missed |
+| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.0582 |  | fast vdd=1.08 vterm=0.88 | 2.0582 | 2.0582 | missed |
+| the same at every corner | at least 1.6 | 2.0582 |  | fast vdd=1.08 vterm=0.88 | 2.0582 | 2.0582 | met |
+| smallest Vds - Vdsat of the input pair, the cross-coupled pair and their tails, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 128.93 | mV | fast vdd=1.08 vterm=0.88 | 128.93 | 128.93 | met |
+| smallest Vds - Vdsat of the next stage's input pair and its tail at balance and at both polarities of its input swing, and of its cross-coupled pair and that pair's tails at balance | at least 0 | 98.854 | mV | fast vdd=1.08 vterm=0.88 | 98.854 | 98.854 | met |
+| largest error of the tail current against five times ibias over the pad swing | at most 5 | 2.3494 | % | fast vdd=1.08 vterm=0.88 | 2.3494 | 2.3494 | met |
+| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 98.854 | mV | fast temp=85 vdd=1.08 vterm=0.88 | 98.854 | 98.854 | met |
+| the receiver's headroom at 1.32 V and -40 C | at least 0 | 146.67 | mV | fast temp=-40 vdd=1.08 vterm=0.88 | 146.67 | 146.67 | met |
+| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 25.514 | fF | fast vdd=1.08 vterm=0.88 | 25.514 | 25.514 | met |
 
 `signoff sim signoff/faintpad.toml rx_bias --corner fast --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 77.05 | ns | fast vdd=1.08 vterm=0.88 | 77.05 | 77.05 | met |
-| settled tail current after start-up against five times ibias | at most 5 | 1.8068 | % | fast vdd=1.08 vterm=0.88 | 1.8068 | 1.8068 | met |
-| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 10.354 | % | fast vdd=1.08 vterm=0.88 | 10.354 | 10.354 | met |
+| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 80.931 | ns | fast vdd=1.08 vterm=0.88 | 80.931 | 80.931 | met |
+| settled tail current after start-up against five times ibias | at most 5 | 0.77616 | % | fast vdd=1.08 vterm=0.88 | 0.77616 | 0.77616 | met |
+| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 9.4325 | % | fast vdd=1.08 vterm=0.88 | 9.4325 | 9.4325 | met |
 
 `signoff sim signoff/faintpad.toml rx_loop --corner fast --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 82.229 | deg | fast vdd=1.08 vterm=0.88 | 82.229 | 82.229 | met |
-| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 18.218 | dB | fast vdd=1.08 vterm=0.88 | 18.218 | 18.218 | met |
+| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 83.664 | deg | fast vdd=1.08 vterm=0.88 | 83.664 | 83.664 | met |
+| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 25.37 | dB | fast vdd=1.08 vterm=0.88 | 25.37 | 25.37 | met |
 
 `signoff sim signoff/faintpad.toml trim_1mm --corner fast --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 1 mm bond after trim | at most 15 | 5.2389 | % | fast vdd=1.08 vterm=0.88 | 5.2389 | 5.2389 | met |
+| peak reflected step through a 1 mm bond after trim | at most 15 | 5.1721 | % | fast vdd=1.08 vterm=0.88 | 5.1721 | 5.1721 | met |
 
 `signoff sim signoff/faintpad.toml trim_3mm --corner fast --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 3 mm bond after trim | at most 15 | 8.2539 | % | fast vdd=1.08 vterm=0.88 | 8.2539 | 8.2539 | met |
-| stretch goal for the 3 mm bond | at most 10 | 8.2539 | % | fast vdd=1.08 vterm=0.88 | 8.2539 | 8.2539 | met (stretch) |
+| peak reflected step through a 3 mm bond after trim | at most 15 | 8.1852 | % | fast vdd=1.08 vterm=0.88 | 8.1852 | 8.1852 | met |
+| stretch goal for the 3 mm bond | at most 10 | 8.1852 | % | fast vdd=1.08 vterm=0.88 | 8.1852 | 8.1852 | met (stretch) |
 
 `signoff sim signoff/faintpad.toml return_loss --corner fast --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 16.66 | dB | fast vdd=1.08 vterm=0.88 | 16.66 | 16.66 | met |
+| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 16.651 | dB | fast vdd=1.08 vterm=0.88 | 16.651 | 16.651 | met |
 
 `signoff sim signoff/faintpad.toml link --corner fast --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest sign-corrected peak differential output over the judged bits | at least 150 | 173.92 | mV | fast vdd=1.08 vterm=0.88 | 173.92 | 173.92 | met |
-| the same at every corner | at least 150 | 173.92 | mV | fast vdd=1.08 vterm=0.88 | 173.92 | 173.92 | met |
-| receiver and bias power while the pattern is received | at most 3 | 0.661 | mW | fast vdd=1.08 vterm=0.88 | 0.661 | 0.661 | met |
-| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 173.92 | mV | fast vdd=1.08 vterm=0.88 | 173.92 | 173.92 | met |
+| smallest sign-corrected peak differential output over the judged bits | at least 150 | 194.69 | mV | fast vdd=1.08 vterm=0.88 | 194.69 | 194.69 | met |
+| the same at every corner | at least 150 | 194.69 | mV | fast vdd=1.08 vterm=0.88 | 194.69 | 194.69 | met |
+| receiver and bias power while the pattern is received | at most 3 | 0.6573 | mW | fast vdd=1.08 vterm=0.88 | 0.6573 | 0.6573 | met |
+| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 194.69 | mV | fast vdd=1.08 vterm=0.88 | 194.69 | 194.69 | met |
 
 ## ff, res and cap bcs, 1.32 V, -40 C
 
@@ -184,64 +184,64 @@ A row with an `at` of its own keeps it, as the Where column shows. Rows that the
 |---|---|---|---|---|---|---|---|
 | (largest - smallest) / smallest bank capacitance at code 111 over pad voltages 0 to 1.2 V | at most 10 | 0 | % | fast temp=-40.0 | 0 | 0 | met |
 | smallest rise of the pad's shunt capacitance from one code to the next, over pad voltages of 0 to 1.2 V; 1 fF is the resolution of the measurement | at least 1 | 180.9 | fF | fast temp=-40.0 | 180.9 | 180.9 | met |
-| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 255.39 | fF | fast temp=-40.0 | 255.39 | 255.39 | met |
-| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1533.5 | fF | fast temp=-40.0 | 1533.5 | 1533.5 | met |
+| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 246.66 | fF | fast temp=-40.0 | 246.66 | 246.66 | met |
+| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1524.8 | fF | fast temp=-40.0 | 1524.8 | 1524.8 | met |
 
-`signoff sim signoff/faintpad.toml rx_gain --corner fast --at temp=-40 --samples 0`, exit status 1
+`signoff sim signoff/faintpad.toml rx_gain --corner fast --at temp=-40 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.0878 |  | fast temp=-40.0 | 2.0878 | 2.0878 | missed |
-| the same at every corner | at least 1.6 | 2.0878 |  | fast temp=-40.0 | 2.0878 | 2.0878 | met |
-| smallest Vds - Vdsat of the input pair and tail, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 200.21 | mV | fast temp=-40.0 | 200.21 | 200.21 | met |
-| smallest Vds - Vdsat of the next stage's pair and tail, at balance and at both polarities of its input swing | at least 0 | 126.43 | mV | fast temp=-40.0 | 126.43 | 126.43 | met |
-| largest error of the tail current against five times ibias over the pad swing | at most 5 | 3.2976 | % | fast temp=-40.0 | 3.2976 | 3.2976 | met |
-| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 105.94 | mV | fast temp=-40.0 vdd=1.08 vterm=0.88 | 105.94 | 105.94 | met |
-| the receiver's headroom at 1.32 V and -40 C | at least 0 | 200.21 | mV | fast temp=-40.0 vdd=1.32 vterm=1.12 | 200.21 | 200.21 | met |
-| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 35.244 | fF | fast temp=-40.0 | 35.244 | 35.244 | missed |
+| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.4417 |  | fast temp=-40.0 | 2.4417 | 2.4417 | met |
+| the same at every corner | at least 1.6 | 2.4417 |  | fast temp=-40.0 | 2.4417 | 2.4417 | met |
+| smallest Vds - Vdsat of the input pair, the cross-coupled pair and their tails, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 213.23 | mV | fast temp=-40.0 | 213.23 | 213.23 | met |
+| smallest Vds - Vdsat of the next stage's input pair and its tail at balance and at both polarities of its input swing, and of its cross-coupled pair and that pair's tails at balance | at least 0 | 145.38 | mV | fast temp=-40.0 | 145.38 | 145.38 | met |
+| largest error of the tail current against five times ibias over the pad swing | at most 5 | 2.1965 | % | fast temp=-40.0 | 2.1965 | 2.1965 | met |
+| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 116.41 | mV | fast temp=-40.0 vdd=1.08 vterm=0.88 | 116.41 | 116.41 | met |
+| the receiver's headroom at 1.32 V and -40 C | at least 0 | 213.23 | mV | fast temp=-40.0 vdd=1.32 vterm=1.12 | 213.23 | 213.23 | met |
+| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 26.232 | fF | fast temp=-40.0 | 26.232 | 26.232 | met |
 
 `signoff sim signoff/faintpad.toml rx_bias --corner fast --at temp=-40 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 83.116 | ns | fast temp=-40.0 | 83.116 | 83.116 | met |
-| settled tail current after start-up against five times ibias | at most 5 | 2.5791 | % | fast temp=-40.0 | 2.5791 | 2.5791 | met |
-| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 12.308 | % | fast temp=-40.0 | 12.308 | 12.308 | met |
+| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 112.47 | ns | fast temp=-40.0 | 112.47 | 112.47 | met |
+| settled tail current after start-up against five times ibias | at most 5 | 0.63908 | % | fast temp=-40.0 | 0.63908 | 0.63908 | met |
+| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 10.995 | % | fast temp=-40.0 | 10.995 | 10.995 | met |
 
 `signoff sim signoff/faintpad.toml rx_loop --corner fast --at temp=-40 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 79.722 | deg | fast temp=-40.0 | 79.722 | 79.722 | met |
-| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 19.488 | dB | fast temp=-40.0 | 19.488 | 19.488 | met |
+| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 82.386 | deg | fast temp=-40.0 | 82.386 | 82.386 | met |
+| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 27.811 | dB | fast temp=-40.0 | 27.811 | 27.811 | met |
 
 `signoff sim signoff/faintpad.toml trim_1mm --corner fast --at temp=-40 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 1 mm bond after trim | at most 15 | 5.6388 | % | fast temp=-40.0 | 5.6388 | 5.6388 | met |
+| peak reflected step through a 1 mm bond after trim | at most 15 | 5.5681 | % | fast temp=-40.0 | 5.5681 | 5.5681 | met |
 
 `signoff sim signoff/faintpad.toml trim_3mm --corner fast --at temp=-40 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 3 mm bond after trim | at most 15 | 8.1593 | % | fast temp=-40.0 | 8.1593 | 8.1593 | met |
-| stretch goal for the 3 mm bond | at most 10 | 8.1593 | % | fast temp=-40.0 | 8.1593 | 8.1593 | met (stretch) |
+| peak reflected step through a 3 mm bond after trim | at most 15 | 8.1655 | % | fast temp=-40.0 | 8.1655 | 8.1655 | met |
+| stretch goal for the 3 mm bond | at most 10 | 8.1655 | % | fast temp=-40.0 | 8.1655 | 8.1655 | met (stretch) |
 
 `signoff sim signoff/faintpad.toml return_loss --corner fast --at temp=-40 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 16.422 | dB | fast temp=-40.0 | 16.422 | 16.422 | met |
+| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 16.392 | dB | fast temp=-40.0 | 16.392 | 16.392 | met |
 
 `signoff sim signoff/faintpad.toml link --corner fast --at temp=-40 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest sign-corrected peak differential output over the judged bits | at least 150 | 195.54 | mV | fast temp=-40.0 | 195.54 | 195.54 | met |
-| the same at every corner | at least 150 | 195.54 | mV | fast temp=-40.0 | 195.54 | 195.54 | met |
-| receiver and bias power while the pattern is received | at most 3 | 0.8114 | mW | fast temp=-40.0 | 0.8114 | 0.8114 | met |
-| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 194.1 | mV | fast temp=-40.0 vdd=1.08 vterm=0.88 | 194.1 | 194.1 | met |
+| smallest sign-corrected peak differential output over the judged bits | at least 150 | 221.21 | mV | fast temp=-40.0 | 221.21 | 221.21 | met |
+| the same at every corner | at least 150 | 221.21 | mV | fast temp=-40.0 | 221.21 | 221.21 | met |
+| receiver and bias power while the pattern is received | at most 3 | 0.8013 | mW | fast temp=-40.0 | 0.8013 | 0.8013 | met |
+| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 224.03 | mV | fast temp=-40.0 vdd=1.08 vterm=0.88 | 224.03 | 224.03 | met |
 
 ## ss, res and cap wcs, 1.32 V, -40 C
 
@@ -263,64 +263,64 @@ A row with an `at` of its own keeps it, as the Where column shows. Rows that the
 |---|---|---|---|---|---|---|---|
 | (largest - smallest) / smallest bank capacitance at code 111 over pad voltages 0 to 1.2 V | at most 10 | 0 | % | slow vdd=1.32 vterm=1.12 | 0 | 0 | met |
 | smallest rise of the pad's shunt capacitance from one code to the next, over pad voltages of 0 to 1.2 V; 1 fF is the resolution of the measurement | at least 1 | 223.22 | fF | slow vdd=1.32 vterm=1.12 | 223.22 | 223.22 | met |
-| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 258.7 | fF | slow vdd=1.32 vterm=1.12 | 258.7 | 258.7 | met |
-| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1833.3 | fF | slow vdd=1.32 vterm=1.12 | 1833.3 | 1833.3 | met |
+| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 249.09 | fF | slow vdd=1.32 vterm=1.12 | 249.09 | 249.09 | met |
+| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1823.7 | fF | slow vdd=1.32 vterm=1.12 | 1823.7 | 1823.7 | met |
 
-`signoff sim signoff/faintpad.toml rx_gain --corner slow --at vdd=1.32 --at vterm=1.12 --samples 0`, exit status 1
+`signoff sim signoff/faintpad.toml rx_gain --corner slow --at vdd=1.32 --at vterm=1.12 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.3523 |  | slow vdd=1.32 vterm=1.12 | 2.3523 | 2.3523 | met |
-| the same at every corner | at least 1.6 | 2.3523 |  | slow vdd=1.32 vterm=1.12 | 2.3523 | 2.3523 | met |
-| smallest Vds - Vdsat of the input pair and tail, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 233.05 | mV | slow vdd=1.32 vterm=1.12 | 233.05 | 233.05 | met |
-| smallest Vds - Vdsat of the next stage's pair and tail, at balance and at both polarities of its input swing | at least 0 | 124.59 | mV | slow vdd=1.32 vterm=1.12 | 124.59 | 124.59 | met |
-| largest error of the tail current against five times ibias over the pad swing | at most 5 | 1.0023 | % | slow vdd=1.32 vterm=1.12 | 1.0023 | 1.0023 | met |
-| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 122.44 | mV | slow temp=85 vdd=1.32 vterm=1.12 | 122.44 | 122.44 | met |
-| the receiver's headroom at 1.32 V and -40 C | at least 0 | 233.05 | mV | slow temp=-40 vdd=1.32 vterm=1.12 | 233.05 | 233.05 | met |
-| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 35.328 | fF | slow vdd=1.32 vterm=1.12 | 35.328 | 35.328 | missed |
+| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.6451 |  | slow vdd=1.32 vterm=1.12 | 2.6451 | 2.6451 | met |
+| the same at every corner | at least 1.6 | 2.6451 |  | slow vdd=1.32 vterm=1.12 | 2.6451 | 2.6451 | met |
+| smallest Vds - Vdsat of the input pair, the cross-coupled pair and their tails, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 255.89 | mV | slow vdd=1.32 vterm=1.12 | 255.89 | 255.89 | met |
+| smallest Vds - Vdsat of the next stage's input pair and its tail at balance and at both polarities of its input swing, and of its cross-coupled pair and that pair's tails at balance | at least 0 | 131.45 | mV | slow vdd=1.32 vterm=1.12 | 131.45 | 131.45 | met |
+| largest error of the tail current against five times ibias over the pad swing | at most 5 | 1.2163 | % | slow vdd=1.32 vterm=1.12 | 1.2163 | 1.2163 | met |
+| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 133.67 | mV | slow temp=85 vdd=1.32 vterm=1.12 | 133.67 | 133.67 | met |
+| the receiver's headroom at 1.32 V and -40 C | at least 0 | 255.89 | mV | slow temp=-40 vdd=1.32 vterm=1.12 | 255.89 | 255.89 | met |
+| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 25.16 | fF | slow vdd=1.32 vterm=1.12 | 25.16 | 25.16 | met |
 
 `signoff sim signoff/faintpad.toml rx_bias --corner slow --at vdd=1.32 --at vterm=1.12 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 65.344 | ns | slow vdd=1.32 vterm=1.12 | 65.344 | 65.344 | met |
-| settled tail current after start-up against five times ibias | at most 5 | 0.07118 | % | slow vdd=1.32 vterm=1.12 | 0.07118 | 0.07118 | met |
-| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 11.252 | % | slow vdd=1.32 vterm=1.12 | 11.252 | 11.252 | met |
+| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 54.839 | ns | slow vdd=1.32 vterm=1.12 | 54.839 | 54.839 | met |
+| settled tail current after start-up against five times ibias | at most 5 | 0.50226 | % | slow vdd=1.32 vterm=1.12 | 0.50226 | 0.50226 | met |
+| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 10.69 | % | slow vdd=1.32 vterm=1.12 | 10.69 | 10.69 | met |
 
 `signoff sim signoff/faintpad.toml rx_loop --corner slow --at vdd=1.32 --at vterm=1.12 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 82.634 | deg | slow vdd=1.32 vterm=1.12 | 82.634 | 82.634 | met |
-| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 17.744 | dB | slow vdd=1.32 vterm=1.12 | 17.744 | 17.744 | met |
+| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 83.538 | deg | slow vdd=1.32 vterm=1.12 | 83.538 | 83.538 | met |
+| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 26.354 | dB | slow vdd=1.32 vterm=1.12 | 26.354 | 26.354 | met |
 
 `signoff sim signoff/faintpad.toml trim_1mm --corner slow --at vdd=1.32 --at vterm=1.12 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 1 mm bond after trim | at most 15 | 4.3693 | % | slow vdd=1.32 vterm=1.12 | 4.3693 | 4.3693 | met |
+| peak reflected step through a 1 mm bond after trim | at most 15 | 4.3688 | % | slow vdd=1.32 vterm=1.12 | 4.3688 | 4.3688 | met |
 
 `signoff sim signoff/faintpad.toml trim_3mm --corner slow --at vdd=1.32 --at vterm=1.12 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 3 mm bond after trim | at most 15 | 7.9213 | % | slow vdd=1.32 vterm=1.12 | 7.9213 | 7.9213 | met |
-| stretch goal for the 3 mm bond | at most 10 | 7.9213 | % | slow vdd=1.32 vterm=1.12 | 7.9213 | 7.9213 | met (stretch) |
+| peak reflected step through a 3 mm bond after trim | at most 15 | 7.9241 | % | slow vdd=1.32 vterm=1.12 | 7.9241 | 7.9241 | met |
+| stretch goal for the 3 mm bond | at most 10 | 7.9241 | % | slow vdd=1.32 vterm=1.12 | 7.9241 | 7.9241 | met (stretch) |
 
 `signoff sim signoff/faintpad.toml return_loss --corner slow --at vdd=1.32 --at vterm=1.12 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 19.765 | dB | slow vdd=1.32 vterm=1.12 | 19.765 | 19.765 | met |
+| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 19.878 | dB | slow vdd=1.32 vterm=1.12 | 19.878 | 19.878 | met |
 
 `signoff sim signoff/faintpad.toml link --corner slow --at vdd=1.32 --at vterm=1.12 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest sign-corrected peak differential output over the judged bits | at least 150 | 224.06 | mV | slow vdd=1.32 vterm=1.12 | 224.06 | 224.06 | met |
-| the same at every corner | at least 150 | 224.06 | mV | slow vdd=1.32 vterm=1.12 | 224.06 | 224.06 | met |
-| receiver and bias power while the pattern is received | at most 3 | 0.795 | mW | slow vdd=1.32 vterm=1.12 | 0.795 | 0.795 | met |
-| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 224.06 | mV | slow vdd=1.32 vterm=1.12 | 224.06 | 224.06 | met |
+| smallest sign-corrected peak differential output over the judged bits | at least 150 | 258.67 | mV | slow vdd=1.32 vterm=1.12 | 258.67 | 258.67 | met |
+| the same at every corner | at least 150 | 258.67 | mV | slow vdd=1.32 vterm=1.12 | 258.67 | 258.67 | met |
+| receiver and bias power while the pattern is received | at most 3 | 0.7956 | mW | slow vdd=1.32 vterm=1.12 | 0.7956 | 0.7956 | met |
+| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 258.67 | mV | slow vdd=1.32 vterm=1.12 | 258.67 | 258.67 | met |
 
 ## ss MOS with res and cap bcs, 1.08 V, -40 C
 
@@ -342,64 +342,64 @@ A row with an `at` of its own keeps it, as the Where column shows. Rows that the
 |---|---|---|---|---|---|---|---|
 | (largest - smallest) / smallest bank capacitance at code 111 over pad voltages 0 to 1.2 V | at most 10 | 0 | % | ss_passives_bcs | 0 | 0 | met |
 | smallest rise of the pad's shunt capacitance from one code to the next, over pad voltages of 0 to 1.2 V; 1 fF is the resolution of the measurement | at least 1 | 180.16 | fF | ss_passives_bcs | 180.16 | 180.16 | met |
-| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 256.55 | fF | ss_passives_bcs | 256.55 | 256.55 | met |
-| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1529.6 | fF | ss_passives_bcs | 1529.6 | 1529.6 | met |
+| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 248.27 | fF | ss_passives_bcs | 248.27 | 248.27 | met |
+| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1521.3 | fF | ss_passives_bcs | 1521.3 | 1521.3 | met |
 
-`signoff sim signoff/crossings/process.toml rx_gain --corner ss_passives_bcs --samples 0`, exit status 1
+`signoff sim signoff/crossings/process.toml rx_gain --corner ss_passives_bcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.127 |  | ss_passives_bcs | 2.127 | 2.127 | missed |
-| the same at every corner | at least 1.6 | 2.127 |  | ss_passives_bcs | 2.127 | 2.127 | met |
-| smallest Vds - Vdsat of the input pair and tail, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 58.534 | mV | ss_passives_bcs | 58.534 | 58.534 | met |
-| smallest Vds - Vdsat of the next stage's pair and tail, at balance and at both polarities of its input swing | at least 0 | 59.584 | mV | ss_passives_bcs | 59.584 | 59.584 | met |
-| largest error of the tail current against five times ibias over the pad swing | at most 5 | 3.3158 | % | ss_passives_bcs | 3.3158 | 3.3158 | met |
-| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 60.385 | mV | ss_passives_bcs temp=85 vdd=1.08 vterm=0.88 | 60.385 | 60.385 | met |
-| the receiver's headroom at 1.32 V and -40 C | at least 0 | 276.68 | mV | ss_passives_bcs temp=-40 vdd=1.32 vterm=1.12 | 276.68 | 276.68 | met |
-| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 34.58 | fF | ss_passives_bcs | 34.58 | 34.58 | missed |
+| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.6413 |  | ss_passives_bcs | 2.6413 | 2.6413 | met |
+| the same at every corner | at least 1.6 | 2.6413 |  | ss_passives_bcs | 2.6413 | 2.6413 | met |
+| smallest Vds - Vdsat of the input pair, the cross-coupled pair and their tails, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 56.214 | mV | ss_passives_bcs | 56.214 | 56.214 | met |
+| smallest Vds - Vdsat of the next stage's input pair and its tail at balance and at both polarities of its input swing, and of its cross-coupled pair and that pair's tails at balance | at least 0 | 68.574 | mV | ss_passives_bcs | 68.574 | 68.574 | met |
+| largest error of the tail current against five times ibias over the pad swing | at most 5 | 1.9429 | % | ss_passives_bcs | 1.9429 | 1.9429 | met |
+| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 74.2 | mV | ss_passives_bcs temp=85 vdd=1.08 vterm=0.88 | 74.2 | 74.2 | met |
+| the receiver's headroom at 1.32 V and -40 C | at least 0 | 277.83 | mV | ss_passives_bcs temp=-40 vdd=1.32 vterm=1.12 | 277.83 | 277.83 | met |
+| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 25.913 | fF | ss_passives_bcs | 25.913 | 25.913 | met |
 
 `signoff sim signoff/crossings/process.toml rx_bias --corner ss_passives_bcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 38.697 | ns | ss_passives_bcs | 38.697 | 38.697 | met |
-| settled tail current after start-up against five times ibias | at most 5 | 3.3158 | % | ss_passives_bcs | 3.3158 | 3.3158 | met |
-| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 11.608 | % | ss_passives_bcs | 11.608 | 11.608 | met |
+| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 37.868 | ns | ss_passives_bcs | 37.868 | 37.868 | met |
+| settled tail current after start-up against five times ibias | at most 5 | 0.23074 | % | ss_passives_bcs | 0.23074 | 0.23074 | met |
+| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 12.01 | % | ss_passives_bcs | 12.01 | 12.01 | met |
 
 `signoff sim signoff/crossings/process.toml rx_loop --corner ss_passives_bcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 80.78 | deg | ss_passives_bcs | 80.78 | 80.78 | met |
-| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 15.427 | dB | ss_passives_bcs | 15.427 | 15.427 | met |
+| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 80.003 | deg | ss_passives_bcs | 80.003 | 80.003 | met |
+| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 23.751 | dB | ss_passives_bcs | 23.751 | 23.751 | met |
 
 `signoff sim signoff/crossings/process.toml trim_1mm --corner ss_passives_bcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 1 mm bond after trim | at most 15 | 5.6257 | % | ss_passives_bcs | 5.6257 | 5.6257 | met |
+| peak reflected step through a 1 mm bond after trim | at most 15 | 5.5599 | % | ss_passives_bcs | 5.5599 | 5.5599 | met |
 
 `signoff sim signoff/crossings/process.toml trim_3mm --corner ss_passives_bcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 3 mm bond after trim | at most 15 | 8.212 | % | ss_passives_bcs | 8.212 | 8.212 | met |
-| stretch goal for the 3 mm bond | at most 10 | 8.212 | % | ss_passives_bcs | 8.212 | 8.212 | met (stretch) |
+| peak reflected step through a 3 mm bond after trim | at most 15 | 8.2191 | % | ss_passives_bcs | 8.2191 | 8.2191 | met |
+| stretch goal for the 3 mm bond | at most 10 | 8.2191 | % | ss_passives_bcs | 8.2191 | 8.2191 | met (stretch) |
 
 `signoff sim signoff/crossings/process.toml return_loss --corner ss_passives_bcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 16.303 | dB | ss_passives_bcs | 16.303 | 16.303 | met |
+| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 16.275 | dB | ss_passives_bcs | 16.275 | 16.275 | met |
 
 `signoff sim signoff/crossings/process.toml link --corner ss_passives_bcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest sign-corrected peak differential output over the judged bits | at least 150 | 196.68 | mV | ss_passives_bcs | 196.68 | 196.68 | met |
-| the same at every corner | at least 150 | 196.68 | mV | ss_passives_bcs | 196.68 | 196.68 | met |
-| receiver and bias power while the pattern is received | at most 3 | 0.6333 | mW | ss_passives_bcs | 0.6333 | 0.6333 | met |
-| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 196.68 | mV | ss_passives_bcs vdd=1.08 vterm=0.88 | 196.68 | 196.68 | met |
+| smallest sign-corrected peak differential output over the judged bits | at least 150 | 233.24 | mV | ss_passives_bcs | 233.24 | 233.24 | met |
+| the same at every corner | at least 150 | 233.24 | mV | ss_passives_bcs | 233.24 | 233.24 | met |
+| receiver and bias power while the pattern is received | at most 3 | 0.6535 | mW | ss_passives_bcs | 0.6535 | 0.6535 | met |
+| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 233.24 | mV | ss_passives_bcs vdd=1.08 vterm=0.88 | 233.24 | 233.24 | met |
 
 ## ff MOS with res and cap wcs, 1.32 V, 85 C
 
@@ -421,64 +421,64 @@ A row with an `at` of its own keeps it, as the Where column shows. Rows that the
 |---|---|---|---|---|---|---|---|
 | (largest - smallest) / smallest bank capacitance at code 111 over pad voltages 0 to 1.2 V | at most 10 | 0 | % | ff_passives_wcs | 0 | 0 | met |
 | smallest rise of the pad's shunt capacitance from one code to the next, over pad voltages of 0 to 1.2 V; 1 fF is the resolution of the measurement | at least 1 | 222.83 | fF | ff_passives_wcs | 222.83 | 222.83 | met |
-| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 256.37 | fF | ff_passives_wcs | 256.37 | 256.37 | met |
-| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1828.2 | fF | ff_passives_wcs | 1828.2 | 1828.2 | met |
+| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 247.19 | fF | ff_passives_wcs | 247.19 | 247.19 | met |
+| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1819 | fF | ff_passives_wcs | 1819 | 1819 | met |
 
 `signoff sim signoff/crossings/process.toml rx_gain --corner ff_passives_wcs --samples 0`, exit status 1
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.0083 |  | ff_passives_wcs | 2.0083 | 2.0083 | missed |
-| the same at every corner | at least 1.6 | 2.0083 |  | ff_passives_wcs | 2.0083 | 2.0083 | met |
-| smallest Vds - Vdsat of the input pair and tail, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 64.342 | mV | ff_passives_wcs | 64.342 | 64.342 | met |
-| smallest Vds - Vdsat of the next stage's pair and tail, at balance and at both polarities of its input swing | at least 0 | 26.888 | mV | ff_passives_wcs | 26.888 | 26.888 | met |
-| largest error of the tail current against five times ibias over the pad swing | at most 5 | 3.9841 | % | ff_passives_wcs | 3.9841 | 3.9841 | met |
-| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 4.4308 | mV | ff_passives_wcs temp=85 vdd=1.08 vterm=0.88 | 4.4308 | 4.4308 | met |
-| the receiver's headroom at 1.32 V and -40 C | at least 0 | 130.2 | mV | ff_passives_wcs temp=-40 vdd=1.32 vterm=1.12 | 130.2 | 130.2 | met |
-| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 34.573 | fF | ff_passives_wcs | 34.573 | 34.573 | missed |
+| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.1889 |  | ff_passives_wcs | 2.1889 | 2.1889 | missed |
+| the same at every corner | at least 1.6 | 2.1889 |  | ff_passives_wcs | 2.1889 | 2.1889 | met |
+| smallest Vds - Vdsat of the input pair, the cross-coupled pair and their tails, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 100.64 | mV | ff_passives_wcs | 100.64 | 100.64 | met |
+| smallest Vds - Vdsat of the next stage's input pair and its tail at balance and at both polarities of its input swing, and of its cross-coupled pair and that pair's tails at balance | at least 0 | 47.167 | mV | ff_passives_wcs | 47.167 | 47.167 | met |
+| largest error of the tail current against five times ibias over the pad swing | at most 5 | 1.3815 | % | ff_passives_wcs | 1.3815 | 1.3815 | met |
+| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 17.398 | mV | ff_passives_wcs temp=85 vdd=1.08 vterm=0.88 | 17.398 | 17.398 | met |
+| the receiver's headroom at 1.32 V and -40 C | at least 0 | 161.48 | mV | ff_passives_wcs temp=-40 vdd=1.32 vterm=1.12 | 161.48 | 161.48 | met |
+| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 25.141 | fF | ff_passives_wcs | 25.141 | 25.141 | met |
 
 `signoff sim signoff/crossings/process.toml rx_bias --corner ff_passives_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 157.91 | ns | ff_passives_wcs | 157.91 | 157.91 | met |
-| settled tail current after start-up against five times ibias | at most 5 | 3.6448 | % | ff_passives_wcs | 3.6448 | 3.6448 | met |
-| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 9.6437 | % | ff_passives_wcs | 9.6437 | 9.6437 | met |
+| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 32.001 | ns | ff_passives_wcs | 32.001 | 32.001 | met |
+| settled tail current after start-up against five times ibias | at most 5 | 0.16402 | % | ff_passives_wcs | 0.16402 | 0.16402 | met |
+| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 8.1773 | % | ff_passives_wcs | 8.1773 | 8.1773 | met |
 
 `signoff sim signoff/crossings/process.toml rx_loop --corner ff_passives_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 84.809 | deg | ff_passives_wcs | 84.809 | 84.809 | met |
-| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 20.297 | dB | ff_passives_wcs | 20.297 | 20.297 | met |
+| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 86.283 | deg | ff_passives_wcs | 86.283 | 86.283 | met |
+| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 27.6 | dB | ff_passives_wcs | 27.6 | 27.6 | met |
 
 `signoff sim signoff/crossings/process.toml trim_1mm --corner ff_passives_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 1 mm bond after trim | at most 15 | 4.8815 | % | ff_passives_wcs | 4.8815 | 4.8815 | met |
+| peak reflected step through a 1 mm bond after trim | at most 15 | 4.8809 | % | ff_passives_wcs | 4.8809 | 4.8809 | met |
 
 `signoff sim signoff/crossings/process.toml trim_3mm --corner ff_passives_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 3 mm bond after trim | at most 15 | 7.9651 | % | ff_passives_wcs | 7.9651 | 7.9651 | met |
-| stretch goal for the 3 mm bond | at most 10 | 7.9651 | % | ff_passives_wcs | 7.9651 | 7.9651 | met (stretch) |
+| peak reflected step through a 3 mm bond after trim | at most 15 | 7.9686 | % | ff_passives_wcs | 7.9686 | 7.9686 | met |
+| stretch goal for the 3 mm bond | at most 10 | 7.9686 | % | ff_passives_wcs | 7.9686 | 7.9686 | met (stretch) |
 
 `signoff sim signoff/crossings/process.toml return_loss --corner ff_passives_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 19.829 | dB | ff_passives_wcs | 19.829 | 19.829 | met |
+| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 19.938 | dB | ff_passives_wcs | 19.938 | 19.938 | met |
 
 `signoff sim signoff/crossings/process.toml link --corner ff_passives_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest sign-corrected peak differential output over the judged bits | at least 150 | 194.78 | mV | ff_passives_wcs | 194.78 | 194.78 | met |
-| the same at every corner | at least 150 | 194.78 | mV | ff_passives_wcs | 194.78 | 194.78 | met |
-| receiver and bias power while the pattern is received | at most 3 | 0.819 | mW | ff_passives_wcs | 0.819 | 0.819 | met |
-| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 194.54 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 194.54 | 194.54 | met |
+| smallest sign-corrected peak differential output over the judged bits | at least 150 | 217.15 | mV | ff_passives_wcs | 217.15 | 217.15 | met |
+| the same at every corner | at least 150 | 217.15 | mV | ff_passives_wcs | 217.15 | 217.15 | met |
+| receiver and bias power while the pattern is received | at most 3 | 0.7982 | mW | ff_passives_wcs | 0.7982 | 0.7982 | met |
+| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 219.61 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 219.61 | 219.61 | met |
 
 ## ff MOS with res wcs and cap bcs, 1.32 V, 85 C
 
@@ -500,64 +500,64 @@ A row with an `at` of its own keeps it, as the Where column shows. Rows that the
 |---|---|---|---|---|---|---|---|
 | (largest - smallest) / smallest bank capacitance at code 111 over pad voltages 0 to 1.2 V | at most 10 | 0 | % | ff_res_wcs | 0 | 0 | met |
 | smallest rise of the pad's shunt capacitance from one code to the next, over pad voltages of 0 to 1.2 V; 1 fF is the resolution of the measurement | at least 1 | 180.65 | fF | ff_res_wcs | 180.65 | 180.65 | met |
-| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 255.07 | fF | ff_res_wcs | 255.07 | 255.07 | met |
-| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1531.4 | fF | ff_res_wcs | 1531.4 | 1531.4 | met |
+| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 245.95 | fF | ff_res_wcs | 245.95 | 245.95 | met |
+| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1522.3 | fF | ff_res_wcs | 1522.3 | 1522.3 | met |
 
-`signoff sim signoff/crossings/process.toml rx_gain --corner ff_res_wcs --samples 0`, exit status 1
+`signoff sim signoff/crossings/process.toml rx_gain --corner ff_res_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.021 |  | ff_res_wcs | 2.021 | 2.021 | missed |
-| the same at every corner | at least 1.6 | 2.021 |  | ff_res_wcs | 2.021 | 2.021 | met |
-| smallest Vds - Vdsat of the input pair and tail, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 64.342 | mV | ff_res_wcs | 64.342 | 64.342 | met |
-| smallest Vds - Vdsat of the next stage's pair and tail, at balance and at both polarities of its input swing | at least 0 | 26.888 | mV | ff_res_wcs | 26.888 | 26.888 | met |
-| largest error of the tail current against five times ibias over the pad swing | at most 5 | 3.9841 | % | ff_res_wcs | 3.9841 | 3.9841 | met |
-| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 4.4308 | mV | ff_res_wcs temp=85 vdd=1.08 vterm=0.88 | 4.4308 | 4.4308 | met |
-| the receiver's headroom at 1.32 V and -40 C | at least 0 | 130.2 | mV | ff_res_wcs temp=-40 vdd=1.32 vterm=1.12 | 130.2 | 130.2 | met |
-| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 34.678 | fF | ff_res_wcs | 34.678 | 34.678 | missed |
+| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.2291 |  | ff_res_wcs | 2.2291 | 2.2291 | met |
+| the same at every corner | at least 1.6 | 2.2291 |  | ff_res_wcs | 2.2291 | 2.2291 | met |
+| smallest Vds - Vdsat of the input pair, the cross-coupled pair and their tails, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 100.64 | mV | ff_res_wcs | 100.64 | 100.64 | met |
+| smallest Vds - Vdsat of the next stage's input pair and its tail at balance and at both polarities of its input swing, and of its cross-coupled pair and that pair's tails at balance | at least 0 | 47.167 | mV | ff_res_wcs | 47.167 | 47.167 | met |
+| largest error of the tail current against five times ibias over the pad swing | at most 5 | 1.3815 | % | ff_res_wcs | 1.3815 | 1.3815 | met |
+| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 17.398 | mV | ff_res_wcs temp=85 vdd=1.08 vterm=0.88 | 17.398 | 17.398 | met |
+| the receiver's headroom at 1.32 V and -40 C | at least 0 | 161.48 | mV | ff_res_wcs temp=-40 vdd=1.32 vterm=1.12 | 161.48 | 161.48 | met |
+| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 25.339 | fF | ff_res_wcs | 25.339 | 25.339 | met |
 
 `signoff sim signoff/crossings/process.toml rx_bias --corner ff_res_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 127.08 | ns | ff_res_wcs | 127.08 | 127.08 | met |
-| settled tail current after start-up against five times ibias | at most 5 | 3.6448 | % | ff_res_wcs | 3.6448 | 3.6448 | met |
-| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 10.507 | % | ff_res_wcs | 10.507 | 10.507 | met |
+| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 33.146 | ns | ff_res_wcs | 33.146 | 33.146 | met |
+| settled tail current after start-up against five times ibias | at most 5 | 0.16402 | % | ff_res_wcs | 0.16402 | 0.16402 | met |
+| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 8.8633 | % | ff_res_wcs | 8.8633 | 8.8633 | met |
 
 `signoff sim signoff/crossings/process.toml rx_loop --corner ff_res_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 82.187 | deg | ff_res_wcs | 82.187 | 82.187 | met |
-| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 20.297 | dB | ff_res_wcs | 20.297 | 20.297 | met |
+| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 84.738 | deg | ff_res_wcs | 84.738 | 84.738 | met |
+| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 27.6 | dB | ff_res_wcs | 27.6 | 27.6 | met |
 
 `signoff sim signoff/crossings/process.toml trim_1mm --corner ff_res_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 1 mm bond after trim | at most 15 | 4.8861 | % | ff_res_wcs | 4.8861 | 4.8861 | met |
+| peak reflected step through a 1 mm bond after trim | at most 15 | 4.8855 | % | ff_res_wcs | 4.8855 | 4.8855 | met |
 
 `signoff sim signoff/crossings/process.toml trim_3mm --corner ff_res_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 3 mm bond after trim | at most 15 | 7.8847 | % | ff_res_wcs | 7.8847 | 7.8847 | met |
-| stretch goal for the 3 mm bond | at most 10 | 7.8847 | % | ff_res_wcs | 7.8847 | 7.8847 | met (stretch) |
+| peak reflected step through a 3 mm bond after trim | at most 15 | 7.8872 | % | ff_res_wcs | 7.8872 | 7.8872 | met |
+| stretch goal for the 3 mm bond | at most 10 | 7.8872 | % | ff_res_wcs | 7.8872 | 7.8872 | met (stretch) |
 
 `signoff sim signoff/crossings/process.toml return_loss --corner ff_res_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 17.955 | dB | ff_res_wcs | 17.955 | 17.955 | met |
+| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 18.056 | dB | ff_res_wcs | 18.056 | 18.056 | met |
 
 `signoff sim signoff/crossings/process.toml link --corner ff_res_wcs --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest sign-corrected peak differential output over the judged bits | at least 150 | 196.06 | mV | ff_res_wcs | 196.06 | 196.06 | met |
-| the same at every corner | at least 150 | 196.06 | mV | ff_res_wcs | 196.06 | 196.06 | met |
-| receiver and bias power while the pattern is received | at most 3 | 0.8191 | mW | ff_res_wcs | 0.8191 | 0.8191 | met |
-| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 195.82 | mV | ff_res_wcs vdd=1.08 vterm=0.88 | 195.82 | 195.82 | met |
+| smallest sign-corrected peak differential output over the judged bits | at least 150 | 218.55 | mV | ff_res_wcs | 218.55 | 218.55 | met |
+| the same at every corner | at least 150 | 218.55 | mV | ff_res_wcs | 218.55 | 218.55 | met |
+| receiver and bias power while the pattern is received | at most 3 | 0.7983 | mW | ff_res_wcs | 0.7983 | 0.7983 | met |
+| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 221.03 | mV | ff_res_wcs vdd=1.08 vterm=0.88 | 221.03 | 221.03 | met |
 
 ## ff MOS with res and cap wcs, 1.08 V, 85 C
 
@@ -579,61 +579,61 @@ A row with an `at` of its own keeps it, as the Where column shows. Rows that the
 |---|---|---|---|---|---|---|---|
 | (largest - smallest) / smallest bank capacitance at code 111 over pad voltages 0 to 1.2 V | at most 10 | 0 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 0 | 0 | met |
 | smallest rise of the pad's shunt capacitance from one code to the next, over pad voltages of 0 to 1.2 V; 1 fF is the resolution of the measurement | at least 1 | 221.88 | fF | ff_passives_wcs vdd=1.08 vterm=0.88 | 221.88 | 221.88 | met |
-| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 257.4 | fF | ff_passives_wcs vdd=1.08 vterm=0.88 | 257.4 | 257.4 | met |
-| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1822.6 | fF | ff_passives_wcs vdd=1.08 vterm=0.88 | 1822.6 | 1822.6 | met |
+| shunt capacitance at the pad at code 000, at VTERM and 1.25 GHz; a 0.8 nH bond needs 0.32 pF | at most 320 | 248.2 | fF | ff_passives_wcs vdd=1.08 vterm=0.88 | 248.2 | 248.2 | met |
+| shunt capacitance at the pad at code 111, at VTERM and 1.25 GHz; a 3.6 nH bond needs 1.44 pF | at least 1440 | 1813.4 | fF | ff_passives_wcs vdd=1.08 vterm=0.88 | 1813.4 | 1813.4 | met |
 
-`signoff sim signoff/crossings/process.toml rx_gain --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 1
+`signoff sim signoff/crossings/process.toml rx_gain --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.0128 |  | ff_passives_wcs vdd=1.08 vterm=0.88 | 2.0128 | 2.0128 | missed |
-| the same at every corner | at least 1.6 | 2.0128 |  | ff_passives_wcs vdd=1.08 vterm=0.88 | 2.0128 | 2.0128 | met |
-| smallest Vds - Vdsat of the input pair and tail, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 48.329 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 48.329 | 48.329 | met |
-| smallest Vds - Vdsat of the next stage's pair and tail, at balance and at both polarities of its input swing | at least 0 | 4.4308 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 4.4308 | 4.4308 | met |
-| largest error of the tail current against five times ibias over the pad swing | at most 5 | 1.9571 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 1.9571 | 1.9571 | met |
-| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 4.4308 | mV | ff_passives_wcs temp=85 vdd=1.08 vterm=0.88 | 4.4308 | 4.4308 | met |
-| the receiver's headroom at 1.32 V and -40 C | at least 0 | 116.27 | mV | ff_passives_wcs temp=-40 vdd=1.08 vterm=0.88 | 116.27 | 116.27 | met |
-| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 34.729 | fF | ff_passives_wcs vdd=1.08 vterm=0.88 | 34.729 | 34.729 | missed |
+| differential gain at 1.25 GHz into the next CML stage plus 10 fF per side | at least 2.2 | 2.2113 |  | ff_passives_wcs vdd=1.08 vterm=0.88 | 2.2113 | 2.2113 | met |
+| the same at every corner | at least 1.6 | 2.2113 |  | ff_passives_wcs vdd=1.08 vterm=0.88 | 2.2113 | 2.2113 | met |
+| smallest Vds - Vdsat of the input pair, the cross-coupled pair and their tails, pad at vterm + 0.1 V and vterm - 0.1 V | at least 0 | 79.559 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 79.559 | 79.559 | met |
+| smallest Vds - Vdsat of the next stage's input pair and its tail at balance and at both polarities of its input swing, and of its cross-coupled pair and that pair's tails at balance | at least 0 | 17.398 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 17.398 | 17.398 | met |
+| largest error of the tail current against five times ibias over the pad swing | at most 5 | 1.2087 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 1.2087 | 1.2087 | met |
+| the next stage's headroom at 1.08 V and 85 C, which the three corners do not reach | at least 0 | 17.398 | mV | ff_passives_wcs temp=85 vdd=1.08 vterm=0.88 | 17.398 | 17.398 | met |
+| the receiver's headroom at 1.32 V and -40 C | at least 0 | 129.95 | mV | ff_passives_wcs temp=-40 vdd=1.08 vterm=0.88 | 129.95 | 129.95 | met |
+| receiver input capacitance at 1.25 GHz, inn at vterm | at most 30 | 25.273 | fF | ff_passives_wcs vdd=1.08 vterm=0.88 | 25.273 | 25.273 | met |
 
 `signoff sim signoff/crossings/process.toml rx_bias --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 99.204 | ns | ff_passives_wcs vdd=1.08 vterm=0.88 | 99.204 | 99.204 | met |
-| settled tail current after start-up against five times ibias | at most 5 | 1.4138 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 1.4138 | 1.4138 | met |
-| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 9.5846 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 9.5846 | 9.5846 | met |
+| time from the start of a 20 ns supply ramp until the tail reaches 99 % of its settled current, 2 pF on the ibias line | at most 200 | 119.2 | ns | ff_passives_wcs vdd=1.08 vterm=0.88 | 119.2 | 119.2 | met |
+| settled tail current after start-up against five times ibias | at most 5 | 0.2774 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 0.2774 | 0.2774 | met |
+| overshoot of the tail current on a 5 % ibias step with 2 pF on the ibias line; it measures the step fed through the 1 pF compensation capacitor, not the loop's phase margin | at most 20 | 8.8041 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 8.8041 | 8.8041 | met |
 
 `signoff sim signoff/crossings/process.toml rx_loop --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 84.661 | deg | ff_passives_wcs vdd=1.08 vterm=0.88 | 84.661 | 84.661 | met |
-| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 18.218 | dB | ff_passives_wcs vdd=1.08 vterm=0.88 | 18.218 | 18.218 | met |
+| phase margin of the tail bias loop by double injection at its break, 2 pF on the ibias line, the next stage as load | at least 60 | 85.318 | deg | ff_passives_wcs vdd=1.08 vterm=0.88 | 85.318 | 85.318 | met |
+| gain of the tail bias loop at DC (1 kHz), from the same double injection | at least 10 | 25.37 | dB | ff_passives_wcs vdd=1.08 vterm=0.88 | 25.37 | 25.37 | met |
 
 `signoff sim signoff/crossings/process.toml trim_1mm --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 1 mm bond after trim | at most 15 | 4.8957 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 4.8957 | 4.8957 | met |
+| peak reflected step through a 1 mm bond after trim | at most 15 | 4.8951 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 4.8951 | 4.8951 | met |
 
 `signoff sim signoff/crossings/process.toml trim_3mm --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak reflected step through a 3 mm bond after trim | at most 15 | 8.0054 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 8.0054 | 8.0054 | met |
-| stretch goal for the 3 mm bond | at most 10 | 8.0054 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 8.0054 | 8.0054 | met (stretch) |
+| peak reflected step through a 3 mm bond after trim | at most 15 | 8.0091 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 8.0091 | 8.0091 | met |
+| stretch goal for the 3 mm bond | at most 10 | 8.0091 | % | ff_passives_wcs vdd=1.08 vterm=0.88 | 8.0091 | 8.0091 | met (stretch) |
 
 `signoff sim signoff/crossings/process.toml return_loss --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 19.648 | dB | ff_passives_wcs vdd=1.08 vterm=0.88 | 19.648 | 19.648 | met |
+| worst return loss from DC to 1.25 GHz through a 3 mm bond at the trimmed code | at least 10 | 19.749 | dB | ff_passives_wcs vdd=1.08 vterm=0.88 | 19.749 | 19.749 | met |
 
 `signoff sim signoff/crossings/process.toml link --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88 --samples 0`, exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest sign-corrected peak differential output over the judged bits | at least 150 | 194.54 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 194.54 | 194.54 | met |
-| the same at every corner | at least 150 | 194.54 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 194.54 | 194.54 | met |
-| receiver and bias power while the pattern is received | at most 3 | 0.6588 | mW | ff_passives_wcs vdd=1.08 vterm=0.88 | 0.6588 | 0.6588 | met |
-| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 194.54 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 194.54 | 194.54 | met |
+| smallest sign-corrected peak differential output over the judged bits | at least 150 | 219.61 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 219.61 | 219.61 | met |
+| the same at every corner | at least 150 | 219.61 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 219.61 | 219.61 | met |
+| receiver and bias power while the pattern is received | at most 3 | 0.652 | mW | ff_passives_wcs vdd=1.08 vterm=0.88 | 0.652 | 0.652 | met |
+| smallest sign-corrected peak differential output, ff at 1.08 V and 85 C | at least 150 | 219.61 | mV | ff_passives_wcs vdd=1.08 vterm=0.88 | 219.61 | 219.61 | met |

@@ -6,7 +6,7 @@ A bond of inductance L in front of a 50 ohm termination looks like a short 50 oh
 
 ## Pins
 
-Macro faintpad (the pad core fp_core with its receiver fp_rx), 234.19 x 95.9 um:
+Macro faintpad (the pad core fp_core with its receiver fp_rx), 237.40 x 95.9 um:
 
 | pin | type | direction | range | layer, place | use |
 |---|---|---|---|---|---|
@@ -174,11 +174,11 @@ The receiver's input-referred noise at the pad is an estimate from a small-signa
 
 | corner | density at 1.25 GHz | rms, 1 MHz to 2.5 GHz | pad-to-output gain at 1.25 GHz | output rms |
 |---|---|---|---|---|
-| tt | 4.12 nV/sqrt(Hz) | 206 uV | 2.06 | 425 uV |
-| slow | 3.44 nV/sqrt(Hz) | 173 uV | 2.33 | 408 uV |
-| fast | 4.71 nV/sqrt(Hz) | 234 uV | 1.83 | 426 uV |
+| tt | 5.21 nV/sqrt(Hz) | 262 uV | 2.36 | 619 uV |
+| slow | 4.30 nV/sqrt(Hz) | 216 uV | 2.64 | 652 uV |
+| fast | 6.02 nV/sqrt(Hz) | 301 uV | 2.02 | 582 uV |
 
-The figures are from `signoff sim signoff/faintpad.toml rx_noise --corner CORNER`, one run at each corner on 2026-12-25 (commit 9c2c94e), on the extracted macro with the drawn receiver. The band stops at the bit rate, the first null of the NRZ spectrum, and noise below 1 MHz only moves the offset over many bits. At 0.23 mV rms against the 100 mV amplitude at the pad, the receiver's own noise is far from limiting the link. The bench does not run in CI, because no row holds it.
+The figures are from `signoff sim signoff/faintpad.toml rx_noise --corner CORNER`, one run at each corner on 2026-12-25 (commit ba8324f), on the extracted macro with the drawn receiver and its cross-coupled pair. The band stops at the bit rate, the first null of the NRZ spectrum, and noise below 1 MHz only moves the offset over many bits. The cross-coupled pair adds its own noise and the narrower input pair has less gm, so the input-referred noise is about a quarter higher than the plain stage's (206 uV at tt). At 0.30 mV rms at worst against the 100 mV amplitude at the pad, the receiver's own noise is still far from limiting the link. The bench does not run in CI, because no row holds it.
 
 ## Plots
 
@@ -229,7 +229,7 @@ The pair's rows (pair_*) are in the results table above. At tt the trim picks 00
 
 ![faintpad](faintpad_layout.png)
 
-The macro is drawn by `layout/draw_core.py` and is clean in the kit's DRC, with its recommended pad rules, and in LVS. It is 234.19 um wide and 95.9 um high. The core sits at the lower left with the bank below the pad, the clamps and the termination to the pad's right, and the receiver at the lower right. The code inputs enter on Metal3 at the left edge, vterm and ibias at the top edge, and the outputs and vdd leave at the right edge.
+The macro is drawn by `layout/draw_core.py` and is clean in the kit's DRC, with its recommended pad rules, and in LVS. It is 237.40 um wide and 95.9 um high. The core sits at the lower left with the bank below the pad, the clamps and the termination to the pad's right, and the receiver at the lower right. The code inputs enter on Metal3 at the left edge, vterm and ibias at the top edge, and the outputs and vdd leave at the right edge.
 
 Keep out of the whole macro on every routing layer, Metal1 to TopMetal2. The pad's lower metals are sparse on purpose, and a wire under the pad would add up to 150 fF at the pad and couple noise into it. The LEF abstract (`make lef`, written by `layout/write_lef.py`) obstructs the whole outline on those layers, with pins on the edges and the bond pad's TopMetal2 plate as the pad pin. The nwell pin exists only for simulation and carries the property connection "open".
 

@@ -191,7 +191,7 @@ Sharing the pair's tail let the pair and the cross pair fight for its current: t
 Drawn, that receiver read 2.252 and 25.50 fF at tt, 24.0 mV for the next stage at slow and 3.9 % tail error at fast (`rx_gain`, extracted, tt, slow and fast).
 
 ## Next stage at ff MOS with wcs passives
-`make crossings` on that first drawing found the next stage's headroom at ff MOS with res and cap wcs, 1.08 V and 85 C at -27.2 mV, where the plain stage had kept 4.4 mV. The device that ran out was the next stage's input pair on its low side: with the pad 0.1 V off vterm the next stage switches fully, its low output falls by the whole tail current through a wcs load, and its tail node follows the receiver's high output, which rises with the receiver's DC gain. The cross-coupled pair had raised the DC gain from 2.43 to 3.36 at tt, much more than the gain at 1.25 GHz. Shorter loads (3.4 um) gave +9.7 mV there but only 2.40 of gain on the schematic, about 2.1 once drawn. So each cross device now has its own tail (4 of the 8 fingers), and the two sources meet through a 200 fF MIM and a 4 kohm rppd. At 1.25 GHz the capacitor joins them and the pair adds a negative capacitance to its negative conductance; at DC only the resistor does, and the DC gain falls back to the plain stage's (`rx_gain` deck with the schematic, tt unless named):
+`make crossings` on that first drawing found the next stage's headroom at ff MOS with res and cap wcs, 1.08 V and 85 C at -27.2 mV, where the plain stage had kept 4.4 mV. The device that ran out was the next stage's input pair on its low side: with the pad 0.1 V off vterm the next stage switches fully, its low output falls by the whole tail current through a wcs load, and its tail node follows the receiver's high output, which rises with the receiver's DC gain. The cross-coupled pair had raised the DC gain from 2.43 to 3.36 at tt, much more than the gain at 1.25 GHz. Shorter loads (3.4 um) gave +9.7 mV there but only 2.40 of gain on the schematic, about 2.1 once drawn. So each cross device now has its own tail (4 of the 8 fingers), and the two sources meet through a 200 fF MIM and a 4 kohm rppd. At 1.25 GHz the capacitor joins them and the pair cancels 0.42 to 0.64 of the loads' conductance; at DC only the resistor does, the pair cancels 0.20 to 0.26 (output admittance at 1 MHz and 1.25 GHz with and without the pair, schematic), and the DC gain falls back to the plain stage's (`rx_gain` deck with the schematic, tt unless named):
 
 | sources joined by | gain | DC gain | input capacitance | next stage at ff, wcs passives, 1.08 V, 85 C | next stage at slow |
 |---|---|---|---|---|---|
@@ -201,7 +201,7 @@ Drawn, that receiver read 2.252 and 25.50 fF at tt, 24.0 mV for the next stage a
 | 200 fF and 4 kohm (built) | 2.758 | 2.42 | 21.6 fF | 17.4 mV | 28.1 mV |
 | 200 fF and 8 kohm | 2.778 | 2.21 | 21.6 fF | 50.2 mV | 28.1 mV |
 
-The capacitor alone gave the most margin but a DC gain of 1.61 at fast, which would leave a long run of equal bits little above the link's 150 mV; 4 kohm keeps the plain stage's DC gain (2.42 at tt, 1.97 at fast) and its behaviour on long runs. With a 4 um pair and no resistor, 150, 300 and 600 fF gave 2.71, 2.64 and 2.59: the smaller the capacitor, the more negative capacitance the pair shows at 1.25 GHz. 200 fF was taken with the resistor without a further sweep. With separate sources each cross tail sees its device's source follow its gate down on the low side, so the devices are 8 um in four fingers, whose lower Vgs keeps each tail saturated over the pad swing (34.9 mV at slow). The 45 tail fingers (37 and 4 and 4) over the reference's 9 hold the tail error to 1.2 to 2.4 % on the schematic over the corners and crossings. Drawn, the receiver reads 2.363 and 25.38 fF at tt, 2.645 at slow and 2.019 at fast, 34.9 mV of its own headroom and 28.1 mV for the next stage at slow, and 17.4 mV at ff MOS with wcs passives, 1.08 V and 85 C (`rx_gain`, extracted; `signoff sim signoff/crossings/process.toml rx_gain --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88`).
+The capacitor alone gave the most margin but a DC gain of 1.61 at fast, which would leave a long run of equal bits little above the link's 150 mV; 4 kohm keeps the plain stage's DC gain (2.42 at tt, 1.97 at fast) and its behaviour on long runs. With a 4 um pair and no resistor, 150, 300 and 600 fF gave 2.71, 2.64 and 2.59, so the smaller capacitor gave more gain at 1.25 GHz; 200 fF was taken with the resistor without a further sweep. With separate sources each cross tail sees its device's source follow its gate down on the low side, so the devices are 8 um in four fingers, whose lower Vgs keeps each tail saturated over the pad swing (34.9 mV at slow). The 45 tail fingers (37 and 4 and 4) over the reference's 9 hold the tail error to 1.2 to 2.4 % on the schematic over the corners and crossings. Drawn, the receiver reads 2.363 and 25.38 fF at tt, 2.645 at slow and 2.019 at fast, 34.9 mV of its own headroom and 28.1 mV for the next stage at slow, and 17.4 mV at ff MOS with wcs passives, 1.08 V and 85 C (`rx_gain`, extracted; `signoff sim signoff/crossings/process.toml rx_gain --corner ff_passives_wcs --at vdd=1.08 --at vterm=0.88`).
 
 The wider cross region first made the receiver 92.3 um long, which in faintpad_pair, where the receiver stands turned, lifted the pad routes' stacks into the vterm strap along the top edge and shorted both pads to vterm (signoff's LVS of faintpad_pair). The decoupling gate is now 28 by 7.15 um (the same 200 um2), the replica's substrate tie sits below it instead of beside it, and the compensation MIM starts 4.2 um right of the decoupling gate instead of 5 um, which brings the receiver back to 87.3 um.
 
