@@ -46,9 +46,14 @@ build/model/verilator/Vfp_model_bench: $(MODEL_SOURCES)
 # Layout: the drawing script prints the well sizes and the reference pad's net count, then our own rule measurement
 layout: build/gds/rules.txt build/lef/faintpad.lef build/lef/faintpad_pair.lef
 
+# The kit's PCell library writes preprocessed modules into the temporary folder and removes them
+# again, so two KLayout runs that share one folder (the planted faults build side by side) can lose a
+# module; each run here gets a folder of its own
+KLAYOUT_RUN = tmp=$$(mktemp -d "$(CURDIR)/build/klayout.XXXXXX") && TMPDIR=$$tmp klayout
+
 build/gds/draw_core.log: layout/draw_core.py
 	mkdir -p build/gds
-	klayout -zz -r layout/draw_core.py -rd out=build/gds > $@.tmp
+	$(KLAYOUT_RUN) -zz -r layout/draw_core.py -rd out=build/gds > $@.tmp; status=$$?; rm -rf "$$tmp"; exit $$status
 	mv $@.tmp $@
 	cat $@
 
@@ -68,10 +73,10 @@ build/lef/faintpad_pair.lef: build/gds/rules.txt layout/write_lef.py cells/faint
 
 # The committed pictures of the whole macro and of the pair
 layout-picture: layout
-	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/faintpad.gds -rd png=doc/faintpad_layout.png
+	$(KLAYOUT_RUN) -zz -r layout/plot_layout.py -rd gds=build/gds/faintpad.gds -rd png=doc/faintpad_layout.png; status=$$?; rm -rf "$$tmp"; exit $$status
 
 pair-picture: layout
-	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/faintpad_pair.gds -rd png=doc/faintpad_pair_layout.png -rd width=2400
+	$(KLAYOUT_RUN) -zz -r layout/plot_layout.py -rd gds=build/gds/faintpad_pair.gds -rd png=doc/faintpad_pair_layout.png -rd width=2400; status=$$?; rm -rf "$$tmp"; exit $$status
 
 test: setup rtl layout model
 	$(VENV)/bin/python -m pytest -q tests

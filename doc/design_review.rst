@@ -101,7 +101,7 @@ Where the part it concerns is not built yet, the row says so and the item stands
    * - R4
      - Slow: the mirror's reference at Vds = Vgs against tail units at 0.18 to 0.26 V gives 404 to 433 uA, not 500 uA; the next stage's tail keeps 18 mV at balance. ff MOS with res wcs, 1.32 V, 85 C: the pair leaves saturation with the pad high.
      - medium
-     - The reference sits under a copy of the input device at the pair's current density, closed through a PMOS level shift, so its drain follows the tail node; 1.07 kohm loads and 5 x 64 um tail units keep the next stage's tail saturated. The bias loop is compensated by 1 pF.
+     - The reference sits under a copy of the input device at the pair's current density, closed through a PMOS level shift, so its drain follows the tail node; 1.07 kohm loads and 5 x 64 um tail units kept the next stage's tail saturated (sizes since changed, see V6). The bias loop is compensated by 1 pF.
      - Rows ``rx_saturation``, ``rx_next_saturation``, ``rx_tail_accuracy`` at every corner, ``rx_next_saturation_low_supply`` and ``rx_saturation_high_supply`` at their crossings, ``rx_bias_startup``, ``rx_bias_settled`` and ``rx_bias_overshoot`` (``rx_bias``); the process crossings in ``doc/crossings.md``.
    * - R5
      - ff, 1.08 V, 85 C: the link reads 206.8 mV nominal and 183.4 mV in the worst of 8 mismatch samples, below CI's worst.

@@ -80,7 +80,7 @@ faintpad ends SIGNOFF OPEN, with the two receiver rows above, which the drawn re
 
 ## Corner crossings
 
-`make crossings` (outside CI) runs each block's shortest bench once at ss, 1.08 V, 85 C; ff, 1.08 V, 85 C; ff, 1.32 V, -40 C; ss, 1.32 V, -40 C; ss MOS with res and cap bcs; ff MOS with res and cap wcs; ff MOS with res wcs at 1.32 V and 85 C; and ff MOS with res and cap wcs at 1.08 V, all on the extracted macro with the drawn receiver. `doc/crossings.md` holds signoff's own table for each case, from the run of 2026-12-25 begun on commit fdfa793 (80 simulations, 45 minutes on two cores). Every row that the specification holds over its ranges is met at every crossing. The two receiver rows that hold at tt alone and stand unmet in `signoff/pending` miss at every crossing as they do at tt: the 2.2 gain reads 1.83 to 2.35, and the input capacitance 34.0 to 35.3 fF. The next stage's headroom row, which carries its own 1.08 V and 85 C, is smallest at ff MOS with res and cap wcs (4.4 mV), and the link's worst bit is smallest at ff, 1.08 V, 85 C (173.9 mV), which is a row of its own in CI.
+`make crossings` (outside CI) runs each block's shortest bench once at ss, 1.08 V, 85 C; ff, 1.08 V, 85 C; ff, 1.32 V, -40 C; ss, 1.32 V, -40 C; ss MOS with res and cap bcs; ff MOS with res and cap wcs; ff MOS with res wcs at 1.32 V and 85 C; and ff MOS with res and cap wcs at 1.08 V, all on the extracted macro with the drawn receiver. `doc/crossings.md` holds signoff's own table for each case, from the run of 2026-12-25 begun on commit ba8324f (80 simulations, 18 minutes on four cores). Every row that the specification holds over its ranges is met at every crossing. The receiver rows that hold at tt alone read 2.06 to 2.65 for the 2.2 gain, below 2.2 only at ff, 1.08 V, 85 C (2.06) and ff MOS with res and cap wcs (2.19), and 24.7 to 26.2 fF for the 30 fF input capacitance. The next stage's headroom row, which carries its own 1.08 V and 85 C, is smallest at ff MOS with wcs resistors (17.4 mV, 4.4 mV with the plain stage), and the link's worst bit is smallest at ff, 1.08 V, 85 C (194.7 mV), which is a row of its own in CI.
 
 ## Running it
 
@@ -98,7 +98,7 @@ While designing, one bench at one corner runs as `signoff sim signoff/faintpad.t
 
 ## Ports
 
-The macro faintpad is 237.40 um wide and 95.9 um high. Its pins sit on the edges, except the pad, which is the bond pad itself, and the well pin.
+The macro faintpad is 237.37 um wide and 95.9 um high. Its pins sit on the edges, except the pad, which is the bond pad itself, and the well pin.
 
 | port | direction | layer and place | use |
 |---|---|---|---|

@@ -216,3 +216,6 @@ With 2.7 um fingers the pair's row grew 0.9 um, the MIM above the outputs rose w
 
 ## Next stage's cross-coupled pair at full swing
 `rx_gain` judges each receiver's input pair, cross-coupled pair and their tails for saturation. With the pad 0.1 V off vterm the next stage switches fully: its cross pair's on side leaves saturation (-18 mV on the schematic's test deck in `tests/test_rx_benches.py`, with the first, shared-tail cross pair), and with a tail for each cross device the low side's source follows its gate down and that tail leaves saturation too (-77.5 mV at slow, schematic, before the resistor). Both are the switched state of that stage, so the next stage's cross pair and its tails are judged at balance only, and the receiver's own at all three points.
+
+## Kit PCell library racing in parallel builds
+A full `.ci/run` stopped core's faults check with "the fault's build failed": swapped_code_wires' `make layout` died in the kit's PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'". The library writes each preprocessed module into the temporary folder, imports it and deletes it, so two KLayout runs sharing /tmp race, and core's two faults build side by side. Each KLayout run of the Makefile now gets a temporary folder of its own under build/.
