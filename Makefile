@@ -49,11 +49,11 @@ layout: build/gds/rules.txt build/lef/faintpad.lef build/lef/faintpad_pair.lef
 # The kit's PCell library writes preprocessed modules into the temporary folder and removes them
 # again, so two KLayout runs that share one folder (the planted faults build side by side) can lose a
 # module; each run here gets a folder of its own
-KLAYOUT_RUN = tmp=$$(mktemp -d "$(CURDIR)/build/klayout.XXXXXX") && TMPDIR=$$tmp klayout
+klayout_run = tmp=$$(mktemp -d "$(CURDIR)/build/klayout.XXXXXX") && TMPDIR=$$tmp klayout $(1); status=$$?; rm -rf "$$tmp"; exit $$status
 
 build/gds/draw_core.log: layout/draw_core.py
 	mkdir -p build/gds
-	$(KLAYOUT_RUN) -zz -r layout/draw_core.py -rd out=build/gds > $@.tmp; status=$$?; rm -rf "$$tmp"; exit $$status
+	$(call klayout_run,-zz -r layout/draw_core.py -rd out=build/gds > $@.tmp)
 	mv $@.tmp $@
 	cat $@
 
@@ -73,10 +73,10 @@ build/lef/faintpad_pair.lef: build/gds/rules.txt layout/write_lef.py cells/faint
 
 # The committed pictures of the whole macro and of the pair
 layout-picture: layout
-	$(KLAYOUT_RUN) -zz -r layout/plot_layout.py -rd gds=build/gds/faintpad.gds -rd png=doc/faintpad_layout.png; status=$$?; rm -rf "$$tmp"; exit $$status
+	$(call klayout_run,-zz -r layout/plot_layout.py -rd gds=build/gds/faintpad.gds -rd png=doc/faintpad_layout.png)
 
 pair-picture: layout
-	$(KLAYOUT_RUN) -zz -r layout/plot_layout.py -rd gds=build/gds/faintpad_pair.gds -rd png=doc/faintpad_pair_layout.png -rd width=2400; status=$$?; rm -rf "$$tmp"; exit $$status
+	$(call klayout_run,-zz -r layout/plot_layout.py -rd gds=build/gds/faintpad_pair.gds -rd png=doc/faintpad_pair_layout.png -rd width=2400)
 
 test: setup rtl layout model
 	$(VENV)/bin/python -m pytest -q tests

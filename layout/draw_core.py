@@ -928,16 +928,18 @@ def draw_rx():
     # TopMetal1 for device 2's).
     cross_fingers = sizes["cross_fingers"]
     cross_width = sizes["cross_width"] / cross_fingers
-    strap = {"cross1": right_dummy.right + 0.5}
+    cross_strap = {"cross1": right_dummy.right + 0.5}
     cross = {"cross1": Mos(cell, "nmos", cross_width, sizes["cross_length"], cross_fingers,
-                           strap["cross1"] + 1.8, pair_y)}
+                           cross_strap["cross1"] + 1.8, pair_y)}
     res_width = sizes["cross_res_width"]
     res_length = sizes["cross_res_length"]
-    # The resistor lies rotated between the straps, its heads on their centres
-    strap["cross2"] = strap["cross1"] + res_length + 2 * 0.28
-    device_width = cross_fingers * (sizes["cross_length"] + 0.38) + 0.3
+    # The resistor lies rotated between the straps, its heads on their centres; each head's contact
+    # sits 0.28 um beyond the rppd body
+    head = 0.28
+    cross_strap["cross2"] = cross_strap["cross1"] + res_length + 2 * head
+    device_width = cross["cross1"].right - cross["cross1"].x
     cross["cross2"] = Mos(cell, "nmos", cross_width, sizes["cross_length"], cross_fingers,
-                          snap(strap["cross2"] - 0.5 - device_width), pair_y)
+                          snap(cross_strap["cross2"] - 0.5 - device_width), pair_y)
     if cross["cross2"].x < cross["cross1"].right + 0.5:
         fail("fp_rx: the cross-coupled pair's resistor is too short to leave room between its two devices")
     nets = {"cross1": ("outp", "outn"), "cross2": ("outn", "outp")}
@@ -961,7 +963,7 @@ def draw_rx():
                 via1(cell, sx, out_y[drain_net])
             else:
                 strip_vias(cell, sx, *bar)
-        x = strap[role]
+        x = cross_strap[role]
         if role == "cross1":
             box(cell, METAL2, x, bar[0], mos.strip(cross_fingers) + 0.145, bar[1])
         else:
@@ -972,15 +974,15 @@ def draw_rx():
         cuts(cell, VIA2, 0.19, 0.5, x + 0.1, bar[0] + 0.1, x + 0.9, bar[1] - 0.1)
         via12(cell, x + 0.5, res_y)
     resistor = pcell("rppd", w=microns(res_width), l=microns(res_length), b="0", ps="0.18u")
-    place(cell, resistor, strap["cross1"] + 0.5 + res_length + 0.28, res_y - 0.25, rotation=1)
+    place(cell, resistor, cross_strap["cross1"] + 0.5 + res_length + head, res_y - 0.25, rotation=1)
     cap_side = sizes["cross_cap_side"]
-    cap_x = strap["cross1"] + 0.2
+    cap_x = cross_strap["cross1"] + 0.2
     cap_y = stack_y + 2.7
-    via_stack(cell, strap["cross1"], stack_y, strap["cross1"] + 1.0, stack_y + 1.8, METAL3, METAL5)
-    box(cell, METAL5, strap["cross1"], stack_y, strap["cross1"] + 1.0, cap_y)
-    via_stack(cell, strap["cross2"] - 0.8, stack_y, strap["cross2"] + 1.0, stack_y + 1.8, METAL3, TOPMETAL1)
-    box(cell, TOPMETAL1, strap["cross2"] - 0.8, stack_y, strap["cross2"] + 1.0, cap_y + 1.0)
-    if strap["cross2"] + 1.0 > cap_x + cap_side - 0.2:
+    via_stack(cell, cross_strap["cross1"], stack_y, cross_strap["cross1"] + 1.0, stack_y + 1.8, METAL3, METAL5)
+    box(cell, METAL5, cross_strap["cross1"], stack_y, cross_strap["cross1"] + 1.0, cap_y)
+    via_stack(cell, cross_strap["cross2"] - 0.8, stack_y, cross_strap["cross2"] + 1.0, stack_y + 1.8, METAL3, TOPMETAL1)
+    box(cell, TOPMETAL1, cross_strap["cross2"] - 0.8, stack_y, cross_strap["cross2"] + 1.0, cap_y + 1.0)
+    if cross_strap["cross2"] + 1.0 > cap_x + cap_side - 0.2:
         fail("fp_rx: the cross-coupled pair's MIM does not reach over its second strap")
     place(cell, pcell("cmim", w=microns(cap_side), l=microns(cap_side)), cap_x, cap_y)
 
@@ -1003,7 +1005,7 @@ def draw_rx():
 
     # Outputs to the right edge on Metal4
     out_start = pair.strip(1) - 0.145
-    out_end = strap["cross2"] + 1.6
+    out_end = cross_strap["cross2"] + 1.6
     for net, y in out_y.items():
         box(cell, METAL2, out_start, y - 0.2, out_end + 0.145, y + 0.2)
         via23(cell, out_end, y)

@@ -147,7 +147,7 @@ The `model` bench (`model/bench.py`) runs at each corner. It measures the admitt
 
 ## Receiver
 
-fp_rx runs a 10.8 um NMOS pair at about 0.41 mA into 0.99 kohm rppd loads, with a cross-coupled NMOS pair of 8 um across the outputs. Each cross device has a tail of its own (about 45 uA), and the two sources meet through a 200 fF MIM and a 4 kohm rppd. At 1.25 GHz the capacitor joins them and the pair cancels 0.42 to 0.64 of the loads' conductance over the corners (0.51 at tt), well short of all of it, where the stage would latch, so it raises the gain without a larger drop in the loads. At DC only the resistor joins them, the pair cancels 0.20 to 0.26, and the DC gain stays near the plain stage's, so a long run of equal bits does not push the next stage's pair out of saturation. Each gate sits behind a 50 ohm rppd and a 2 um grounded-gate NMOS to vss, a secondary stage against the thin-oxide gate. The clamps at the pad are a 16 um grounded-gate NMOS and a 16 um gate-tied PMOS with the PCell's own 0.38 um drains and no ballast, each in a closed guard ring. No HBM or CDM figure is claimed, because the kit's models have no snapback.
+fp_rx runs a 10.8 um NMOS pair at about 0.41 mA into 0.99 kohm rppd loads, with a cross-coupled NMOS pair of 8 um across the outputs. Each cross device has a tail of its own (about 45 uA), and the two sources meet through a 200 fF MIM and a 4 kohm rppd. At 1.25 GHz the capacitor joins them and the pair cancels 0.42 to 0.64 of the loads' conductance over the corners (0.51 at tt; output admittance with and without the pair on the schematic, `doc/design_notes.md`), well short of all of it, where the stage would latch, so it raises the gain without a larger drop in the loads. At DC only the resistor joins them, the pair cancels 0.20 to 0.26, and the DC gain stays near the plain stage's, so a long run of equal bits does not push the next stage's pair out of saturation. Each gate sits behind a 50 ohm rppd and a 2 um grounded-gate NMOS to vss, a secondary stage against the thin-oxide gate. The clamps at the pad are a 16 um grounded-gate NMOS and a 16 um gate-tied PMOS with the PCell's own 0.38 um drains and no ballast, each in a closed guard ring. No HBM or CDM figure is claimed, because the kit's models have no snapback.
 
 The tails are 37 fingers of 9.6 by 0.3 um for the pair and 4 for each cross device, mirrored from the reference's 9 fingers, whose current returns through a one-finger 4.8 um bleed diode that carries about 3.4 % of ibias; 45 fingers over 9 centre the bleed's spread over the corners, so the loads carry five times ibias within 2.5 %. ibias flows through a copy of the input device at the pair's current density before it reaches the reference, so the reference's drain sits at the tail's own voltage over corners and over the pad swing, and a PMOS level shift closes the mirror one Vsg above that drain. The copy's gate takes the input common mode through two 100 kohm rhigh resistors. The short tail fingers keep the tail's Vdsat low with little drain junction on the tail node, which would spoil the bootstrap of the pair's Cgs and add input capacitance.
 
@@ -155,7 +155,7 @@ The level shift closes a loop through the ibias pin and the mirror's gate, compe
 
 The receiver benches run on the extracted receiver. `rx_gain` finds the input pair, the cross-coupled pair and their tails of each receiver by their terminals in the netlist that ngspice lists (`measure/devices.py`), and reads the tail current from the supply pin, since extraction renumbers the devices. The kit's rhigh model warns about vmax in every run, at ngspice's first direct Newton attempt on the common-mode node. That attempt fails over to gmin stepping, and the figures do not move with `.option noopiter`, so the warning is harmless.
 
-Without the cross-coupled pair the gain follows the loads' drop, which the next stage's tail headroom at slow bounds, and the plain stage drawn read 2.06 and 34.5 fF at tt against the project's rows of 2.2 and 30 fF (`doc/design_notes.md`, "Drawn receiver"). With it, the pair narrowed and the loads shortened: on the schematic the typical gain is 2.76 and the input capacitance 21.6 fF, and drawn and extracted the receiver reads 2.36 and 25.4 fF at tt (results table), with 28 mV of headroom for the next stage's tail at slow, against 15 mV before. A first cross-coupled pair on one shared tail met the same two rows but raised the DC gain so far that the next stage's pair left saturation at ff MOS with wcs passives, 1.08 V and 85 C ("Next stage at ff MOS with wcs passives"); its tails are now split and joined as above. The receiver's input-referred noise rose by about a quarter (datasheet).
+Without the cross-coupled pair the gain follows the loads' drop, which the next stage's tail headroom at slow bounds, and the plain stage drawn read 2.06 and 34.5 fF at tt against the project's rows of 2.2 and 30 fF (`doc/design_notes.md`, "Drawn receiver"). With it, the pair narrowed and the loads shortened: on the schematic the typical gain is 2.76 and the input capacitance 21.6 fF (the `rx_gain` deck with the schematic in place of the extraction, `doc/design_notes.md`), and drawn and extracted the receiver reads 2.36 and 25.4 fF at tt (results table), with 28 mV of headroom for the next stage's tail at slow, against 15 mV before. A first cross-coupled pair on one shared tail met the same two rows but raised the DC gain so far that the next stage's pair left saturation at ff MOS with wcs passives, 1.08 V and 85 C ("Next stage at ff MOS with wcs passives"); its tails are now split and joined as above. The receiver's input-referred noise rose by about a quarter (datasheet).
 
 ## Bank
 
