@@ -62,7 +62,7 @@ XMbleed bias_drive bias_drive vss vss sg13_lv_nmos w=4.8u l=0.3u ng=1 ad=1.632p 
 * Loop compensation
 * The mirror's loop closes through ibias and the bias node. It is broken between bias_drive and
 * bias_gate, which every parent joins, so rx_loop can inject there on an extraction too. 1 pF from
-* ibias to bias_drive gives 83 to 84 degrees of phase margin with 2 pF of bias line on the pin.
+* ibias to bias_drive gives 82 to 85 degrees of phase margin with 2 pF of bias line on the pin.
 XCc ibias bias_drive cap_cmim w=31.25u l=21.65u
 
 * Bias decoupling
