@@ -8,6 +8,7 @@ specification as built was read and measured again, which added V1 to V12, and t
 receiver, the drawn macro and the pair was reviewed, which added Q1 to Q5. The drawn macro and the pair
 were read and measured again, which added W1 to W7, and the plan for the pins and the termination trim
 was reviewed, which added X1 to X5 (X2 and X3 concern the termination trim, which is not built yet).
+The datasheet was read against the results once more, which added Y1.
 Each finding below names the test or run that covers it.
 Where the part it concerns is not built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -285,3 +286,8 @@ Where the part it concerns is not built yet, the row says so and the item stands
      - medium
      - As W7, leaving the termination trim its 5 minutes.
      - The wall time that ``.ci/run`` prints.
+   * - Y1
+     - Datasheet left the pad's centring on vterm unstated, gave code 000 of the 16 um clamps, a mismatch minimum readable as a spread bound, and start-up without its later sag.
+     - medium
+     - Each stated as measured.
+     - Datasheet and README text.

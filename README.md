@@ -32,7 +32,7 @@ The figures below were made by `signoff run` on both configurations inside `.ci/
 | worst bit of the link, ff at 1.08 V and 85 C | at least 150 mV | 190 mV | fast | extracted macro |
 | the same with PRBS7 | at least 150 mV | 184 mV | fast | extracted macro |
 | PRBS7 at tt, slow and fast | at least 150 mV | 181 mV | fast | extracted macro |
-| the link at ff, 1.08 V and 85 C over 8 mismatch samples | at least 150 mV | 188 mV | fast, sample 2 | extracted macro |
+| the link at ff, 1.08 V and 85 C over 8 mismatch samples (the worst of 8 fixed seeds and no bound on the spread: the same receiver read 168.88 mV over another draw) | at least 150 mV | 188 mV | fast, sample 2 | extracted macro |
 | receiver and bias power | at most 3 mW | 0.72 mW | tt | extracted macro |
 | clamp leakage at 85 C and 1.32 V (stretch) | at most 1 uA | 0.0051 uA | fast | extracted clamps |
 | receiver gain at 1.25 GHz, typical | at least 2.2 | 2.367 | tt | extracted receiver |
@@ -44,7 +44,7 @@ The figures below were made by `signoff run` on both configurations inside `.ci/
 | receiver margin at 1.32 V and -40 C | at least 0 mV | 213 mV | fast | extracted receiver |
 | tail current against five times ibias | at most 5 % | 2.0 % | slow | extracted receiver |
 | receiver input capacitance | at most 30 fF | 25.8 fF | tt | extracted receiver |
-| bias start-up, 2.5 pF on the ibias line | at most 200 ns | 134 ns | tt | extracted receiver |
+| bias start-up (tail first reaches 99 %), 2.5 pF on the ibias line | at most 200 ns | 134 ns | tt | extracted receiver |
 | settled tail after start-up | at most 5 % | 2.0 % | slow | extracted receiver |
 | overshoot on a 5 % ibias step | at most 20 % | 6.0 % | slow | extracted receiver |
 | phase margin of the tail bias loop, 10 pF on the ibias line | at least 60 deg | 73.8 deg | fast | extracted receiver |
