@@ -287,7 +287,7 @@ Where the part it concerns is not built yet, the row says so and the item stands
      - As W7, leaving the termination trim its 5 minutes.
      - The wall time that ``.ci/run`` prints.
    * - Y1
-     - Datasheet left the pad's centring on vterm unstated, gave code 000 of the 16 um clamps, a mismatch minimum readable as a spread bound, and start-up without its later sag.
+     - Datasheet omitted centring on vterm and start-up's later sag, gave the 16 um clamps' code 000 and a single-draw mismatch minimum.
      - medium
-     - Each stated as measured.
-     - Datasheet and README text.
+     - Stated as measured.
+     - ``bank_range_short`` (CI run, 97c9f25); link draw of e8dead6; centring and sag: no bench.
